@@ -1,0 +1,1 @@
+"""Measurements of the Ashkip benches: codes, thresholds, DNL, power."""
