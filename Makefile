@@ -3,9 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := tgate top_reset dac_switch comparator cdac_half
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl sim test clean
+.PHONY: all netlists ctrl stimulus sim test clean
 
-all: netlists ctrl
+all: netlists ctrl stimulus
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,22 @@ ctrl: build/ctrl/ashkip_ctrl.spice
 
 build/ctrl/ashkip_ctrl.spice: rtl/ashkip_ctrl.sv scripts/synth_ctrl.sh
 	bash scripts/synth_ctrl.sh
+
+stimulus: build/stim/dacforce.spice
+
+build/stim/dacforce.spice: ashkip_meas/stimulus.py
+	@mkdir -p build/stim
+	python3 -m ashkip_meas.stimulus > $@
+
+sim: all
+	signoff sim signoff/ashkip.toml sim --corner tt
+
+test: all
+	python3 -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,43 @@
+ashkip conv: sine near the window limit with a step beyond the window and back
+.include ../spice/ashkip.spice
+.include ../spice/core.spice
+.include ../spice/wireloads.spice
+.include ../build/ctrl/ashkip_ctrl.spice
+.include converter.spice
+
+* -0.5 dBFS at 1.02 kHz gives 29.8 LSB a sample at its zero crossing, which sits at frame 4
+.param amplitude={0.944*(vrefp-vrefn)} fin=1.02k frame={12*period}
+.param phase={-360*fin*(first_edge+4*frame+1.5*period)}
+
+* -600 LSB step 20 ns after frame 8 samples, back 20 ns after frame 10 samples
+.param step={-600*(vrefp-vrefn)/512} step_on={first_edge+8*frame+1.5*period+20n}
+.param step_off={first_edge+10*frame+1.5*period+20n}
+
+vcm_in cm_in 0 {vcm}
+vsin_p sin_p cm_in SIN(0 {amplitude/2} {fin} 0 0 {phase})
+vstep_p inp_in sin_p PWL(0 0 {step_on} 0 {step_on+2n} {step/2} {step_off} {step/2} {step_off+2n} 0)
+vsin_n sin_n cm_in SIN(0 {-amplitude/2} {fin} 0 0 {phase})
+vstep_n inn_in sin_n PWL(0 0 {step_on} 0 {step_on+2n} {-step/2} {step_off} {-step/2} {step_off+2n} 0)
+
+vfull full_in 0 0
+vforce force_in 0 0
+vcode0 code_in0 0 0
+vcode1 code_in1 0 0
+vcode2 code_in2 0 0
+vcode3 code_in3 0 0
+vcode4 code_in4 0 0
+vcode5 code_in5 0 0
+vcode6 code_in6 0 0
+vcode7 code_in7 0 0
+vcode8 code_in8 0 0
+vcode9 code_in9 0 0
+
+.control
+set num_threads=1
+save v(vinp) v(vinn) v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran 5n 126.5u
+linearize
+let vdiff = v(vinp) - v(vinn)
+wrdata conv.txt vdiff v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+.endc
+.end

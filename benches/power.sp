@@ -1,0 +1,36 @@
+ashkip power: a full and a windowed frame after two frames of settling
+.include ../spice/ashkip.spice
+.include ../spice/core.spice
+.include ../spice/wireloads.spice
+.include ../build/ctrl/ashkip_ctrl.spice
+.include converter.spice
+
+.param lsb={(vrefp-vrefn)/512} d411={(411-511.5)*lsb/2}
+vinp_dc inp_in 0 {vcm+d411}
+vinn_dc inn_in 0 {vcm-d411}
+
+vfull full_in 0 0
+vforce force_in 0 0
+vcode0 code_in0 0 0
+vcode1 code_in1 0 0
+vcode2 code_in2 0 0
+vcode3 code_in3 0 0
+vcode4 code_in4 0 0
+vcode5 code_in5 0 0
+vcode6 code_in6 0 0
+vcode7 code_in7 0 0
+vcode8 code_in8 0 0
+vcode9 code_in9 0 0
+
+.control
+set num_threads=1
+save v(xdut.trk) v(win) v(eoc) i(vdda) i(vddd) i(vrefp_src) i(vrefn_src) i(vcm_src)
+tran 1n 39.7u
+let i_vdda = -i(vdda)
+let i_vddd = -i(vddd)
+let i_vrefp = -i(vrefp_src)
+let i_vrefn = -i(vrefn_src)
+let i_vcm = -i(vcm_src)
+wrdata power.txt i_vdda i_vddd i_vrefp i_vrefn i_vcm v(xdut.trk) v(win) v(eoc)
+.endc
+.end
