@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, its locked
+rows and the plan. Each finding below was worked as a concrete case, and the plan was changed to
+fix it. The last column names the test or run that covers the finding and says whether that run
+exists in the project now or is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 28 31
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - MIM mismatch of the older device model (2.8 % over the square root of the area in um2) gives a
+       2 x 2 um unit 1.42 %, so the carry at 512 has a DNL sigma of 0.45 LSB and a 20-sample run
+       passes 0.8 LSB only about one time in six.
+     - blocks dnl_carries
+     - A 4 x 4 um unit (about 34.5 fF, 0.70 % on the older figure, 17.7 pF a half). Every unit is a
+       separate instance in ``cdac_half``.
+     - Now: the ``dnl`` bench over its 20 fixed-seed samples in ``signoff run``. To come: a one-off
+       ``dnl`` run with the unit mismatch scaled to the older figure, recorded in doc/.
+   * - R2
+     - One whole-converter frame costs minutes of CPU, so the planned frame counts push CI far past
+       30 minutes.
+     - CI can't run
+     - A frame was timed at tt before the counts were fixed (see the README). The ``dnl`` bench runs
+       on the core alone at two frames a sample, and the whole-converter benches were cut to the
+       counts in the README. Long records go to the model.
+     - Now: the CI wall time and the frame time in the README.
+   * - R3
+     - A threshold bracketed at 2 LSB is lost to a 3 mV comparator offset in most 20-sample runs.
+     - a bench can't measure
+     - The ``dnl`` bench takes every threshold from V(TOPN) - V(TOPP), which is linear in the input
+       and free of the comparator offset.
+     - Now: the ``dnl`` bench, which stops without a figure unless it finds all twelve thresholds in
+       a sample. To come: a one-off run with a copy of the comparator unbalanced by 10 mV.
+   * - R4
+     - DOUT loaded from the SAR register keeps bit 0 at its trial value, so mid-code 722 reads 723.
+     - blocks dc_codes
+     - DOUT takes bit 0 (w0 when windowed) from the live decision, and the next base comes from
+       that value.
+     - Now: the Icarus testbench of the control against codes computed apart from the RTL, and the
+       ``dc`` bench at tt.
+   * - R5
+     - A forced code far from the sampled input drives a top plate below ground, and at ff_hot the
+       off switches leak enough to move later flip points.
+     - blocks dac_force at ff_hot
+     - The forced codes of one frame stay within 450 codes of the sampled input.
+     - Now: the ``dacforce`` bench at every corner, whose frames obey the rule (checked by a unit
+       test of the stimulus). To come: a one-off ff_hot run that forces a far code first.
+   * - R6
+     - An input step just after the sampling instant pushes a floating top plate past a rail while
+       the bottom plates still track.
+     - blocks conversion
+     - The bottom switches open a delay cell after ``top_reset``, on the same falling edge.
+     - Now: the step beyond the window in the ``conv`` bench. To come: a make target sweeping an
+       800 LSB step over every cycle of a frame at tt and ff_hot.
+   * - R7
+     - CL of the N half left on VREFP during tracking makes the halves sample with 511 and 512
+       units, moving the thresholds by up to 1 LSB at code 1018.
+     - costs dc_codes margin
+     - CL of both halves samples its input and goes to its reference afterwards.
+     - Now: the ``dc`` bench at code 1018 at every corner.
+   * - R8
+     - A CMP_OUT one cycle late still shows differing decisions across three adjacent codes.
+     - a bench can't show what a tester reads
+     - Codes on the other side of the input are forced between the codes under test, so the
+       expected CMP_OUT pattern alternates.
+     - Now: the decision check of the ``dacforce`` bench (``decision_errors``). To come: the planted
+       logic fault that delays CMP_OUT by one cycle.
+   * - R9
+     - The comparator energy ratio reaches about 0.6 only if cmp_clk also stays low while tracking.
+     - minor
+     - cmp_clk is gated low in cycles 0 and 1 and in standby.
+     - Now: ``comp_energy_ratio`` of the ``power`` bench at tt.

@@ -1,0 +1,106 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+NETLIST = ROOT / "build/ctrl/ashkip_ctrl.spice"
+
+PORTS = (
+    ["clk", "rst_n", "full", "dacforce"]
+    + [f"dac_code{i}" for i in range(10)]
+    + ["cmp"]
+    + [f"code{i}" for i in range(10)]
+    + ["trk", "hold", "cmp_clk"]
+    + [f"dout{i}" for i in range(10)]
+    + ["eoc", "win", "cmp_out", "VDD", "VSS"]
+)
+
+
+def joined_lines(path):
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    result = subprocess.run(["bash", str(ROOT / "scripts/synth_ctrl.sh")], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"cells = [1-9]", result.stdout)
+    return joined_lines(NETLIST)
+
+
+@pytest.fixture(scope="module")
+def kit_pins():
+    pins = {}
+    for line in joined_lines(KIT_SPICE):
+        fields = line.split()
+        if fields[0].lower() == ".subckt":
+            pins[fields[1]] = fields[2:]
+    return pins
+
+
+def instances(lines):
+    return [line.split() for line in lines if line.startswith("X")]
+
+
+def test_bench_passes():
+    result = subprocess.run(["bash", str(ROOT / "tb/run_icarus.sh")], cwd=ROOT,
+                            capture_output=True, text=True)
+    summary = re.findall(r"^(\d+) passed, (\d+) failed$", result.stdout, re.MULTILINE)
+    assert summary, result.stdout[-2000:] + result.stderr[-2000:]
+    passed, failed = map(int, summary[-1])
+    assert result.returncode == 0 and failed == 0 and passed > 0, result.stdout[-4000:]
+    assert re.search(r"^unknown_outputs = 0$", result.stdout, re.MULTILINE)
+
+
+def test_port_order(netlist):
+    subckts = [line.split() for line in netlist if line.lower().startswith(".subckt")]
+    assert len(subckts) == 1
+    assert subckts[0][1] == "ashkip_ctrl"
+    assert subckts[0][2:] == PORTS
+
+
+def test_cells_follow_kit_pin_order(netlist, kit_pins):
+    supply = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+    cells = instances(netlist)
+    assert 0 < len(cells) < 300
+    for fields in cells:
+        kind = fields[-1]
+        assert kind.startswith("sky130_fd_sc_hd__"), fields
+        assert not re.search(r"fill|tap|decap", kind), fields
+        pins = kit_pins[kind]
+        assert len(fields) == len(pins) + 2, fields
+        for pin, node in zip(pins, fields[1:-1]):
+            if pin in supply:
+                assert node == supply[pin], fields
+            else:
+                assert node not in ("VDD", "VSS") or kind == "sky130_fd_sc_hd__conb_1", fields
+    assert sum(fields[-1].startswith("sky130_fd_sc_hd__dlclkp") for fields in cells) == 2
+
+
+def test_plain_node_names(netlist):
+    for fields in instances(netlist):
+        for node in fields[:-1]:
+            assert re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", node), fields
+
+
+def test_registered_outputs(netlist, kit_pins):
+    drivers = {}
+    for fields in instances(netlist):
+        pins = kit_pins[fields[-1]]
+        for pin, node in zip(pins, fields[1:-1]):
+            if pin in ("Q", "Q_N"):
+                drivers[node] = fields[-1]
+    for name in ["cmp_out"] + [f"dout{i}" for i in range(10)] + [f"code{i}" for i in range(10)]:
+        assert re.match(r"sky130_fd_sc_hd__df", drivers.get(name, "")), name
