@@ -31,7 +31,7 @@ build/stim/dacforce.spice: ashkip_meas/stimulus.py
 	python3 -m ashkip_meas.stimulus > $@
 
 sim: all
-	signoff sim signoff/ashkip.toml sim --corner tt
+	signoff sim signoff/ashkip.toml dc --corner tt
 
 test: all
 	python3 -m pytest -q tests

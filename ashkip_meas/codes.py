@@ -18,12 +18,27 @@ def crossings(time, signal, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def check_frames(instants, period, cycles=12):
+    """Refuse a record whose sampling instants are not exactly one frame apart.
+
+    A frame of the wrong length means the control lost a cycle, in the circuit or in the
+    simulator, and no code of that record can be trusted.
+    """
+    gaps = np.diff(np.asarray(instants, dtype=float)) / period
+    wrong = np.nonzero(np.abs(gaps - cycles) > 0.1)[0]
+    if wrong.size:
+        first = wrong[0]
+        raise MeasurementError(f"frame {first} lasts {gaps[first]:.2f} cycles, not {cycles}")
+
+
 def frame_starts(time, trk, vdd, period):
     """Start of each frame, 1.5 cycles before its sampling instant (TRK falling).
 
     TRK is high through reset, so the first frame has no rising edge of its own.
     """
-    return crossings(time, trk, 0.5 * vdd, rising=False) - 1.5 * period
+    instants = crossings(time, trk, 0.5 * vdd, rising=False)
+    check_frames(instants, period)
+    return instants - 1.5 * period
 
 
 def sample(time, signal, at):

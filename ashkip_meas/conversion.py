@@ -4,17 +4,18 @@ import sys
 
 import numpy as np
 
-from . import codes, expected
+from . import codes, expected, stimulus
 from .corner import parameter
 from .wrdata import MeasurementError, load, run_dir
 
 NAMES = ["vdiff", "trk", "eoc", "win"] + [f"dout{bit}" for bit in range(codes.BITS)]
 
 
-def conversions(time, vectors, vdd):
+def conversions(time, vectors, vdd, period=stimulus.PERIOD):
     """Each result as (EOC time, sampling instant, DOUT, WIN), in order."""
     level = 0.5 * vdd
     samples = codes.crossings(time, vectors["trk"], level, rising=False)
+    codes.check_frames(samples, period)
     starts = codes.crossings(time, vectors["eoc"], level, rising=True)
     ends = codes.crossings(time, vectors["eoc"], level, rising=False)
     results = []

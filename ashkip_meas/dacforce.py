@@ -31,6 +31,7 @@ def flip_errors(flips, carries, step):
 def measure(time, vectors, vdd, frames, period):
     """Top-plate difference at each carry code, and the CMP_OUT decisions that disagree."""
     samples = codes.crossings(time, vectors["trk"], 0.5 * vdd, rising=False)
+    codes.check_frames(samples, period)
     starts = samples - 1.5 * period
     if starts.size < len(frames):
         raise MeasurementError(f"{starts.size} frames in the record, the bench drives {len(frames)}")

@@ -5,13 +5,18 @@ ashkip conv: sine near the window limit with a step beyond the window and back
 .include ../build/ctrl/ashkip_ctrl.spice
 .include converter.spice
 
-* -0.5 dBFS at 1.02 kHz gives 29.8 LSB a sample at its zero crossing, which sits at frame 4
+* -0.5 dBFS at 1.02 kHz moves 29.8 LSB a frame at its zero crossing, which sits at the sample
+* of frame 0, so windowed frames 1 and 3 nearly fill the 64 codes of their windows; the sine
+* rises to code 630 by frame 4
 .param amplitude={0.944*(vrefp-vrefn)} fin=1.02k frame={12*period}
-.param phase={-360*fin*(first_edge+4*frame+1.5*period)}
+.param phase={-360*fin*(first_edge+1.5*period)}
 
-* -600 LSB step 20 ns after frame 8 samples, back 20 ns after frame 10 samples
-.param step={-600*(vrefp-vrefn)/512} step_on={first_edge+8*frame+1.5*period+20n}
-.param step_off={first_edge+10*frame+1.5*period+20n}
+* a -600 LSB step 20 ns after frame 4 samples, so windowed frame 5 (input near code 58)
+* saturates at its window's lower edge and full frame 6 converts the step (code 87); back
+* 20 ns after frame 6 samples, so windowed frame 7 (input near code 714) saturates at its
+* window's upper edge
+.param step={-600*(vrefp-vrefn)/512} step_on={first_edge+4*frame+1.5*period+20n}
+.param step_off={first_edge+6*frame+1.5*period+20n}
 
 vcm_in cm_in 0 {vcm}
 vsin_p sin_p cm_in SIN(0 {amplitude/2} {fin} 0 0 {phase})
@@ -34,10 +39,16 @@ vcode9 code_in9 0 0
 
 .control
 set num_threads=1
-save v(vinp) v(vinn) v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 5n 126.5u
+* KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
+* Longer steps, or the trapezoidal rule, let a counter flip-flop race through at a clock edge.
+option klu
+option reltol=1e-3
+option method=gear
+save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran 5n 78.4u 0 10n
 linearize
-let vdiff = v(vinp) - v(vinn)
+* input at the source, ahead of the 1 kOhm, because the pins carry the switches' kickback
+let vdiff = v(inp_in) - v(inn_in)
 wrdata conv.txt vdiff v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 .endc
 .end

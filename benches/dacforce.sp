@@ -13,10 +13,16 @@ vforce force_in 0 {vdd}
 
 .control
 set num_threads=1
-save v(vinp) v(vinn) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.trk) v(cmp_out)
-tran 2n 79u
+* KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
+* Longer steps, or the trapezoidal rule, let a counter flip-flop race through at a clock edge.
+option klu
+option reltol=1e-3
+option method=gear
+save v(inp_in) v(inn_in) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.trk) v(cmp_out)
+tran 2n 79u 0 10n
 linearize
-let vdiff = v(vinp) - v(vinn)
+* input at the source, ahead of the 1 kOhm, because the pins carry the switches' kickback
+let vdiff = v(inp_in) - v(inn_in)
 let topdiff = v(xdut.xcore.topn) - v(xdut.xcore.topp)
 wrdata dacforce.txt vdiff topdiff v(xdut.trk) v(cmp_out)
 .endc

@@ -1,4 +1,4 @@
-ashkip dc: mid-code inputs of codes 5, 301, 722 and 1018, each converted full and then windowed
+ashkip dc: mid-code inputs of codes 5, 301, 722 and 1018, each converted full and then windowed, then FULL high
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
 .include ../spice/wireloads.spice
@@ -7,15 +7,22 @@ ashkip dc: mid-code inputs of codes 5, 301, 722 and 1018, each converted full an
 
 .param frame={12*period} lsb={(vrefp-vrefn)/512}
 .param d5={(5-511.5)*lsb/2} d301={(301-511.5)*lsb/2} d722={(722-511.5)*lsb/2} d1018={(1018-511.5)*lsb/2}
+.param d150={(150-511.5)*lsb/2} d860={(860-511.5)*lsb/2}
 
-* each input moves in cycle 3 of the windowed frame, after its sample
-.param move1={first_edge+frame+3*period} move2={first_edge+3*frame+3*period} move3={first_edge+5*frame+3*period}
+* frames 0 to 7: each code full, then windowed; frame 8: code 150 full; frame 9 would be windowed,
+* but FULL is high at its cycle 0 and its input, code 860, lies far outside the window of 150
+* each input moves in cycle 3 of a frame, after that frame's sample
+.param move1={first_edge+1*frame+3*period} move2={first_edge+3*frame+3*period}
+.param move3={first_edge+5*frame+3*period} move4={first_edge+7*frame+3*period}
+.param move5={first_edge+8*frame+3*period} full_on={first_edge+8*frame+6*period}
 vinp_pwl inp_in 0 PWL(0 {vcm+d5} {move1} {vcm+d5} {move1+100n} {vcm+d301} {move2} {vcm+d301}
-+ {move2+100n} {vcm+d722} {move3} {vcm+d722} {move3+100n} {vcm+d1018})
++ {move2+100n} {vcm+d722} {move3} {vcm+d722} {move3+100n} {vcm+d1018} {move4} {vcm+d1018}
++ {move4+100n} {vcm+d150} {move5} {vcm+d150} {move5+100n} {vcm+d860})
 vinn_pwl inn_in 0 PWL(0 {vcm-d5} {move1} {vcm-d5} {move1+100n} {vcm-d301} {move2} {vcm-d301}
-+ {move2+100n} {vcm-d722} {move3} {vcm-d722} {move3+100n} {vcm-d1018})
++ {move2+100n} {vcm-d722} {move3} {vcm-d722} {move3+100n} {vcm-d1018} {move4} {vcm-d1018}
++ {move4+100n} {vcm-d150} {move5} {vcm-d150} {move5+100n} {vcm-d860})
 
-vfull full_in 0 0
+vfull full_in 0 PWL(0 0 {full_on} 0 {full_on+1n} {vdd})
 vforce force_in 0 0
 vcode0 code_in0 0 0
 vcode1 code_in1 0 0
@@ -30,10 +37,19 @@ vcode9 code_in9 0 0
 
 .control
 set num_threads=1
-save v(vinp) v(vinn) v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 5n 78.4u
+* KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
+* Longer steps, or the trapezoidal rule, let a counter flip-flop race through at a clock edge.
+option klu
+option reltol=1e-3
+option method=gear
+save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+save v(xdut.xcore.topp) v(xdut.xcore.topn)
+tran 5n 97.7u 0 10n
 linearize
-let vdiff = v(vinp) - v(vinn)
+* input at the source, ahead of the 1 kOhm, because the pins carry the switches' kickback
+let vdiff = v(inp_in) - v(inn_in)
+let topdiff = v(xdut.xcore.topn) - v(xdut.xcore.topp)
 wrdata dc.txt vdiff v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+wrdata dc_top.txt topdiff
 .endc
 .end

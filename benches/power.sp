@@ -24,8 +24,13 @@ vcode9 code_in9 0 0
 
 .control
 set num_threads=1
+* KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
+* Longer steps, or the trapezoidal rule, let a counter flip-flop race through at a clock edge.
+option klu
+option reltol=1e-3
+option method=gear
 save v(xdut.trk) v(win) v(eoc) i(vdda) i(vddd) i(vrefp_src) i(vrefn_src) i(vcm_src)
-tran 1n 39.7u
+tran 1n 40.5u 0 10n
 let i_vdda = -i(vdda)
 let i_vddd = -i(vddd)
 let i_vrefp = -i(vrefp_src)

@@ -28,10 +28,12 @@ exists in the project now or is still to come.
      - One whole-converter frame costs minutes of CPU, so the planned frame counts push CI far past
        30 minutes.
      - CI can't run
-     - A frame was timed at tt before the counts were fixed (see the README). The ``dnl`` bench runs
-       on the core alone at two frames a sample, and the whole-converter benches were cut to the
-       counts in the README. Long records go to the model.
-     - Now: the CI wall time and the frame time in the README.
+     - A frame was timed at tt before the counts were fixed (see the README). The whole-converter
+       decks use KLU, Gear, reltol 1e-3 and a 100 ns step ceiling, and run conv 8 frames, dc 10
+       (one more than planned, so that FULL can be shown on a frame that would otherwise be
+       windowed), dacforce 9 and power 4. The ``dnl`` bench runs on the core alone at two frames a
+       sample. Long records go to the model.
+     - Now: the frame time and the CI wall time in the README.
    * - R3
      - A threshold bracketed at 2 LSB is lost to a 3 mV comparator offset in most 20-sample runs.
      - a bench can't measure
@@ -78,3 +80,13 @@ exists in the project now or is still to come.
      - minor
      - cmp_clk is gated low in cycles 0 and 1 and in standby.
      - Now: ``comp_energy_ratio`` of the ``power`` bench at tt.
+   * - R10
+     - Found in simulation, not in the plan review. The SAR register is clocked through its
+       standby clock gate while the counter was clocked by CLK, so the counter's new state reached
+       the SAR register's inputs at about the time the late gated edge arrived (a hold race).
+       Bit 8 of code 5 kept its trial value.
+     - blocks conversion
+     - Every other register is clocked through an ungated twin of the same clock gate, so both
+       clock trees carry the same insertion delay.
+     - Now: the ``dc`` and ``conv`` benches at tt. To come: hold slack of the control through the
+       OpenROAD flow at the slow and fast corners.

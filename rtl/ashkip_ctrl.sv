@@ -29,6 +29,7 @@ module ashkip_ctrl (
     logic       standby;
     logic       sar_enable;
     logic       sar_clock;
+    logic       main_clock;
     logic       clock_inverted;
     logic [9:0] bit_select;
     logic [9:0] trial_select;
@@ -40,14 +41,14 @@ module ashkip_ctrl (
     // frame counter
     assign frame_end = cycle == 4'd11;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge main_clock or negedge rst_n)
         if (!rst_n)
             cycle <= 4'd11;
         else
             cycle <= frame_end ? 4'd0 : cycle + 4'd1;
 
     // mode, sampled at the start of each frame
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge main_clock or negedge rst_n)
         if (!rst_n) begin
             active     <= 1'b0;
             windowed   <= 1'b0;
@@ -80,10 +81,20 @@ module ashkip_ctrl (
         .GCLK(cmp_clk)
     );
 
-    sky130_fd_sc_hd__dlclkp_1 register_gate (
+    // drive 4 for sharp edges into 16 and 24 clock pins
+    sky130_fd_sc_hd__dlclkp_4 register_gate (
         .CLK(clk),
         .GATE(sar_enable),
         .GCLK(sar_clock)
+    );
+
+    // The other registers are clocked through an ungated twin of the register gate. Without it
+    // the counter changes before the late sar_clock edge, and the SAR register takes the next
+    // cycle's value (a hold race).
+    sky130_fd_sc_hd__dlclkp_4 main_gate (
+        .CLK(clk),
+        .GATE(1'b1),
+        .GCLK(main_clock)
     );
 
     // window base, clamp(dout - 32, 0, 960)
@@ -129,13 +140,13 @@ module ashkip_ctrl (
         end
 
     // decision and result
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge main_clock or negedge rst_n)
         if (!rst_n)
             cmp_out <= 1'b0;
         else if (evaluate)
             cmp_out <= cmp;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge main_clock or negedge rst_n)
         if (!rst_n) begin
             dout <= 10'd0;
             eoc  <= 1'b0;
@@ -149,7 +160,7 @@ module ashkip_ctrl (
         end
 
     // track and hold
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge main_clock or negedge rst_n)
         if (!rst_n) begin
             track_rise <= 1'b1;
             hold       <= 1'b0;

@@ -118,24 +118,49 @@ def test_window_clamps_both_edges():
     assert (below, above, inside, full) == (468, 531, 520, 100)
 
 
+# frame length
+
+def test_check_frames_accepts_regular_frames():
+    period = stimulus.PERIOD
+    codes.check_frames((1.5 + 12 * np.arange(5)) * period, period)
+
+
+def test_check_frames_names_a_lost_or_extra_cycle():
+    period = stimulus.PERIOD
+    with pytest.raises(MeasurementError, match="frame 1 lasts 13.00 cycles"):
+        codes.check_frames(np.array([1.5, 13.5, 26.5, 38.5]) * period, period)
+    with pytest.raises(MeasurementError, match="frame 0 lasts 8.00 cycles"):
+        codes.check_frames(np.array([1.5, 9.5, 21.5]) * period, period)
+
+
+def test_conversion_refuses_a_frame_of_thirteen_cycles():
+    vins = [(301 - 511.5) * STEP] * 3
+    time, vectors = converter_record([(301, 0), (301, 1), (301, 0)], vins)
+    late = (time >= 24) & (time < 25.5)
+    vectors["trk"][late] = VDD
+    vectors["trk"][(time >= 25.5) & (time < 26.5)] = VDD
+    with pytest.raises(MeasurementError, match="frame 1 lasts 13.00 cycles"):
+        conversion.conversions(time, vectors, VDD, period=1.0)
+
+
 # conversion post
 
 def converter_record(results, vins, period=1.0):
     """Synthetic whole-converter record: a frame of 12 periods per result."""
     time = np.arange(0, 12 * (len(results) + 1) + 2, 0.05) * period
     frames = range(len(results) + 1)
-    trk = square(time, [(12 * frame, 12 * frame + 1.5) for frame in frames])
-    eoc = square(time, [(12 * frame, 12 * frame + 1) for frame in range(1, len(results) + 1)])
+    trk = square(time, [(12 * frame * period, (12 * frame + 1.5) * period) for frame in frames])
+    eoc = square(time, [(12 * frame * period, (12 * frame + 1) * period) for frame in range(1, len(results) + 1)])
     win = np.zeros_like(time)
     vectors = {f"dout{bit}": np.zeros_like(time) for bit in range(10)}
     vdiff = np.zeros_like(time)
     for frame, (dout, windowed) in enumerate(results, start=1):
-        span = (time >= 12 * frame) & (time < 12 * (frame + 1))
+        span = (time >= 12 * frame * period) & (time < 12 * (frame + 1) * period)
         win[span] = VDD * windowed
         for bit in range(10):
             vectors[f"dout{bit}"][span] = VDD * ((dout >> bit) & 1)
     for frame, vin in enumerate(vins):
-        vdiff[(time >= 12 * frame - 9) & (time < 12 * frame + 3)] = vin
+        vdiff[(time >= (12 * frame - 9) * period) & (time < (12 * frame + 3) * period)] = vin
     vectors.update(vdiff=vdiff, trk=trk, eoc=eoc, win=win)
     return time, vectors
 
@@ -143,7 +168,7 @@ def converter_record(results, vins, period=1.0):
 def test_conversion_errors_known_answer():
     vins = [(301 - 511.5) * STEP, (301 - 511.5) * STEP, (722 - 511.5) * STEP]
     time, vectors = converter_record([(301, 0), (303, 1), (721, 0)], vins)
-    results = conversion.conversions(time, vectors, VDD)
+    results = conversion.conversions(time, vectors, VDD, period=1.0)
     assert [(dout, win) for _, _, dout, win in results] == [(301, 0), (303, 1), (721, 0)]
     rows = conversion.code_errors(results, time, vectors["vdiff"], STEP)
     assert [row[5] for row in rows] == [0, 2, 1]
@@ -153,7 +178,7 @@ def test_conversion_errors_known_answer():
 def test_conversion_windowed_saturation_is_expected():
     vins = [(600 - 511.5) * STEP, (100 - 511.5) * STEP]
     time, vectors = converter_record([(600, 0), (568, 1)], vins)
-    rows = conversion.code_errors(conversion.conversions(time, vectors, VDD), time, vectors["vdiff"], STEP)
+    rows = conversion.code_errors(conversion.conversions(time, vectors, VDD, period=1.0), time, vectors["vdiff"], STEP)
     assert [row[4] for row in rows] == [600, 568]
     assert [row[5] for row in rows] == [0, 0]
 
@@ -161,7 +186,7 @@ def test_conversion_windowed_saturation_is_expected():
 def test_conversion_windowed_first_fails():
     time, vectors = converter_record([(301, 1)], [0.0])
     with pytest.raises(MeasurementError, match="no previous code"):
-        conversion.code_errors(conversion.conversions(time, vectors, VDD), time, vectors["vdiff"], STEP)
+        conversion.code_errors(conversion.conversions(time, vectors, VDD, period=1.0), time, vectors["vdiff"], STEP)
 
 
 def test_conversion_main_fails_on_missing_data(tmp_path, monkeypatch, capsys):
@@ -174,7 +199,7 @@ def test_conversion_main_fails_on_missing_data(tmp_path, monkeypatch, capsys):
 
 def test_conversion_main_checks_modes(tmp_path, monkeypatch, capsys):
     vins = [(301 - 511.5) * STEP, (301 - 511.5) * STEP]
-    time, vectors = converter_record([(301, 0), (301, 1)], vins)
+    time, vectors = converter_record([(301, 0), (301, 1)], vins, period=stimulus.PERIOD)
     write(tmp_path / "run.txt", [time] + [vectors[name] for name in conversion.NAMES])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for name, value in (("VDD", "1.8"), ("VREFP", "1.5"), ("VREFN", "0")):

@@ -1,0 +1,73 @@
+# Design failures
+
+Each failure met while building Ashkip, with its cause and its fix. Figures are from ngspice
+runs of the schematic at tt unless a line says otherwise.
+
+## Comparator: SR latch driven straight from the latch nodes
+
+- Seen: the comp_tran bench gave the same decision for inputs of either sign near zero; the
+  comparator resolved its own history, not the input.
+- Cause: the NAND2 SR latch hung on the StrongARM latch nodes loads them with about 1 fF that
+  depends on the latch's stored state. That imbalance is worth far more than the 0.29 mV
+  (a tenth of an LSB) the bench resolves.
+- Fix: a pair of skewed inverters between the latch nodes and the SR latch (a NOR2 pair), so
+  that each latch node sees the same inverter gate whatever the stored state.
+
+## Comparator noise: .noise at the clock-high operating point
+
+- Seen: comp_noise printed 48 mV rms, beyond any plausible figure for a 12/1.5 um input pair.
+- Cause: the DC point of .noise with the clock high has both integrating nodes discharged, so
+  the input pair sits in triode and its gain is near zero; the input-referred noise is then
+  meaningless.
+- Fix: the bench holds the integrating nodes at vdd - 0.25 V through 1 GH inductors (open at
+  the noise frequencies, short at DC), the point midway through integration, and integrates the
+  output noise from 1 kHz to 1/(2 t_int), with t_int = 3.13 ns taken from a transient. The
+  figure is 0.254 mV rms at tt.
+
+## Control: hold race into the SAR register
+
+- Seen: at reltol 1e-3 the dc bench at tt read 256 for code 5. Bit 8 kept its trial value
+  although the top-plate difference was 249 LSB below its threshold, and a later frame ran
+  20 cycles long. At reltol 1e-4 the same netlist converted every input correctly.
+- Cause: the SAR register is clocked through a sky130_fd_sc_hd__dlclkp gate (the standby
+  gating), while the cycle counter, the mode registers and DOUT were clocked by CLK itself. The
+  counter's outputs, and the SAR register's D inputs behind them, changed at about the time the
+  late sar_clock edge arrived. Which side won depended on the time step, so the circuit had no
+  hold margin.
+- Fix: every other register is clocked through an ungated twin of the same clock gate
+  (`main_gate`), so that the two clock trees have the same insertion delay and the hold margin is
+  a flip-flop's clock-to-output delay. The dc bench at reltol 1e-3 then reads every code.
+
+## Simulation: a counter flip-flop raced through at a clock edge
+
+- Seen: with the hold race fixed, frames of 8, 10, 13 and 16 cycles in the power, dc, conv and
+  dacforce benches at tt. In one dacforce record bit 3 of the cycle counter was set at a falling
+  edge of CLK, where no register may change. The faults moved with the integration method,
+  reltol, the step ceiling and the solver (KLU or sparse), so they came from the simulation and
+  not from the circuit.
+- Cause: the whole-converter decks had a 100 ns step ceiling to save time. Large steps across a
+  slow clock edge (one sky130_fd_sc_hd__dlclkp_1 into 24 clock pins, 0.45 ns) let new data pass
+  the master and slave latches of a flip-flop in the same instant.
+- Fix: Gear and a 10 ns step ceiling in the whole-converter decks, and sky130_fd_sc_hd__dlclkp_4
+  for the register and main clock gates, which also gives the real clock sharper edges. The
+  measurement refuses any record whose frames are not exactly 12 cycles long, so a result of such
+  a run can never be scored.
+
+## Bench: input taken at the pins
+
+- Seen: the windowed conversion of code 5 was scored 5 LSB wrong while its code was right.
+- Cause: the dc bench read the input at VINP and VINN, behind the 1 kOhm source resistors, at
+  the sampling instant. The switches' kickback moves the pins by tens of LSB at that instant.
+- Fix: the benches read the input at the sources, ahead of the 1 kOhm.
+
+## Whole-converter run time
+
+- Seen: the first whole-converter frame at tt took about 8 minutes of CPU with the sparse
+  solver, reltol 1e-4 and steps bounded by tstep; the planned conv bench of 13 frames would
+  take 104 minutes, far past the 30-minute CI budget.
+- Cause: about 5500 transistors, most of them in the control's kit cells, evaluated at every
+  step; the 5 ns tstep also capped every step.
+- Fix: KLU (`option klu`, in the whole-converter decks only, as it breaks .noise), Gear,
+  reltol 1e-3 and a 10 ns step ceiling, and cut frame counts: conv 8, dc 10, dacforce 9 and
+  power 4. Of each run, about 200 s goes to expanding the kit's device subcircuits before the
+  first time step. The measured frame time is in the README.
