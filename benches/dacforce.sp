@@ -14,9 +14,10 @@ vforce force_in 0 {vdd}
 .control
 set num_threads=1
 * KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
-* Longer steps, or the trapezoidal rule, let a counter flip-flop race through at a clock edge.
+* chgtol 1e-16 so that the step control sees the kit flip-flops' internal nodes, which carry
+* well under the default 10 fC; without it a counter flip-flop raced through at a clock edge.
 option klu
-option reltol=1e-3
+option reltol=1e-3 chgtol=1e-16
 option method=gear
 save v(inp_in) v(inn_in) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.trk) v(cmp_out)
 tran 2n 79u 0 10n

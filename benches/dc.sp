@@ -38,9 +38,10 @@ vcode9 code_in9 0 0
 .control
 set num_threads=1
 * KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
-* Longer steps, or the trapezoidal rule, let a counter flip-flop race through at a clock edge.
+* chgtol 1e-16 so that the step control sees the kit flip-flops' internal nodes, which carry
+* well under the default 10 fC; without it a counter flip-flop raced through at a clock edge.
 option klu
-option reltol=1e-3
+option reltol=1e-3 chgtol=1e-16
 option method=gear
 save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 save v(xdut.xcore.topp) v(xdut.xcore.topn)

@@ -25,9 +25,10 @@ vcode9 code_in9 0 0
 .control
 set num_threads=1
 * KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
-* Longer steps, or the trapezoidal rule, let a counter flip-flop race through at a clock edge.
+* chgtol 1e-16 so that the step control sees the kit flip-flops' internal nodes, which carry
+* well under the default 10 fC; without it a counter flip-flop raced through at a clock edge.
 option klu
-option reltol=1e-3
+option reltol=1e-3 chgtol=1e-16
 option method=gear
 save v(xdut.trk) v(win) v(eoc) i(vdda) i(vddd) i(vrefp_src) i(vrefn_src) i(vcm_src)
 tran 1n 40.5u 0 10n
