@@ -29,11 +29,13 @@ exists in the project now or is still to come.
        30 minutes.
      - CI can't run
      - A frame was timed at tt before the counts were fixed (see the README). The whole-converter
-       decks use KLU, Gear, reltol 1e-3 and a 100 ns step ceiling, and run conv 8 frames, dc 10
-       (one more than planned, so that FULL can be shown on a frame that would otherwise be
-       windowed), dacforce 9 and power 4. The ``dnl`` bench runs on the core alone at two frames a
-       sample. Long records go to the model.
-     - Now: the frame time and the CI wall time in the README.
+       decks use KLU and reltol 1e-3, and run conv 8 frames, dc 10 (one more than planned, so
+       that FULL can be shown on a frame that would otherwise be windowed), dacforce 9 and power
+       4. The ``dnl`` bench runs on the core alone at two frames a sample. Long records go to the
+       model. Not fixed yet: the step control that the kit flip-flops need (chgtol 1e-16, see
+       the design failures) costs about four times the time points, so a whole-converter run
+       takes 30 to 60 minutes and CI is far past 30 minutes.
+     - Now: the frame time in the README. To come: a CI run within 30 minutes.
    * - R3
      - A threshold bracketed at 2 LSB is lost to a 3 mV comparator offset in most 20-sample runs.
      - a bench can't measure

@@ -24,7 +24,20 @@ estimated wire loads and the control as kit standard cells, simulated in ngspice
 `signoff sim signoff/ashkip.toml BENCH --corner tt`. No block is drawn yet. Rows at the slow and
 fast corners are judged by `signoff run` in CI.
 
-RESULTS_TABLE
+| row | figure | limit | at tt | run |
+|---|---|---|---|---|
+| comp_noise | comparator input-referred noise, .noise estimate | at most 0.8 mV rms | 0.254 mV | `comp_noise` |
+| dnl_carries | worst DNL at the four major carries, 20 mismatch samples | at most 0.8 LSB | 0.083 LSB | `dnl` |
+| power | total power at 104 kS/s, reference charge included | at most 20 uW | 6.97 uW | `power` |
+| comp_energy | comparator energy, windowed over full conversion | at most 0.70 | 0.568 | `power` |
+| conversion_tt | worst code error, sine near the window limit and a step beyond it | at most 2 LSB | RESULT_CONV | `conv` |
+| dc_codes | worst code error, four DC inputs full and windowed | at most 2 LSB | RESULT_DC | `dc` |
+| dac_force | worst flip-point error at the major carries, common offset removed | at most 1 LSB | RESULT_FORCE | `dacforce` |
+
+The comparator bench `comp_tran` also gives a decision time of 7.55 ns at 0.1 LSB overdrive,
+408.6 fJ a decision and no wrong decision at tt. At ss_cold and ff_hot the comparator noise is
+0.188 and 0.343 mV rms and the decision time 9.71 and 6.06 ns (`comp_noise` and `comp_tran`
+through `signoff sim`, schematic).
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending` with their
 figures and reasons. The SNDR, SFDR and ENOB rows need the real-number model, which does not
@@ -62,4 +75,14 @@ packages and runs `make test`.
 
 ## Run time
 
-RUNTIME_NOTE
+One whole-converter frame (12 cycles, 9.6 us) at tt costs about 360 s of CPU with the settings
+the whole-converter benches use (KLU, Gear, reltol 1e-3, chgtol 1e-16, 10 ns step ceiling). The
+figure comes from the `power` bench at tt through `signoff sim`: 28.6 minutes of CPU for 40.5 us,
+of which about 200 s is the expansion of the kit's device subcircuits before the first step,
+measured with four such runs sharing the machine. The tighter charge tolerance, which the
+control's flip-flops need for a trustworthy count (Design failures, the counter flip-flop that
+raced through at a clock edge), costs about four times the time points of the default.
+
+A whole CI run has not been timed yet. At that rate the whole-converter benches at three corners
+(about 90 frames) need about 9 hours of CPU, so CI is far past its 30-minute aim, and each of
+those benches has a 150-minute time-out. Cutting this cost is open work.

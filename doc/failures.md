@@ -36,22 +36,26 @@ runs of the schematic at tt unless a line says otherwise.
   hold margin.
 - Fix: every other register is clocked through an ungated twin of the same clock gate
   (`main_gate`), so that the two clock trees have the same insertion delay and the hold margin is
-  a flip-flop's clock-to-output delay. The dc bench at reltol 1e-3 then reads every code.
+  a flip-flop's clock-to-output delay. Bit 8 of code 5 then resolved correctly at reltol 1e-3,
+  where it had failed before.
 
 ## Simulation: a counter flip-flop raced through at a clock edge
 
-- Seen: with the hold race fixed, frames of 8, 10, 13 and 16 cycles in the power, dc, conv and
-  dacforce benches at tt. In one dacforce record bit 3 of the cycle counter was set at a falling
-  edge of CLK, where no register may change. The faults moved with the integration method,
-  reltol, the step ceiling and the solver (KLU or sparse), so they came from the simulation and
-  not from the circuit.
-- Cause: the whole-converter decks had a 100 ns step ceiling to save time. Large steps across a
-  slow clock edge (one sky130_fd_sc_hd__dlclkp_1 into 24 clock pins, 0.45 ns) let new data pass
-  the master and slave latches of a flip-flop in the same instant.
-- Fix: Gear and a 10 ns step ceiling in the whole-converter decks, and sky130_fd_sc_hd__dlclkp_4
-  for the register and main clock gates, which also gives the real clock sharper edges. The
-  measurement refuses any record whose frames are not exactly 12 cycles long, so a result of such
-  a run can never be scored.
+- Seen: with the hold race fixed, frames of 8, 10, 13, 15, 16 and 20 cycles in the power, dc,
+  conv and dacforce benches at tt, and once an EOC that never came. In one dacforce record bit 3
+  of the cycle counter was set at a falling edge of CLK, where no register may change. The
+  faults moved with the integration method, reltol, the step ceiling and the solver (KLU or
+  sparse), so they came from the simulation and not from the circuit.
+- Cause: ngspice's truncation-error control takes the larger of reltol times a charge and
+  chgtol (10 fC by default). The kit's standard-cell netlists carry no parasitics, so the
+  internal nodes of their flip-flops hold well under 10 fC, and the step control never looked
+  at them. Steps across a clock edge were then long enough for new data to pass the master and
+  slave latches of a flip-flop at once.
+- Fix: chgtol 1e-16 in the whole-converter decks, with Gear, reltol 1e-3 and a 10 ns step
+  ceiling, and sky130_fd_sc_hd__dlclkp_4 for the register and main clock gates. The power bench
+  at tt then counted every cycle. The setting costs about four times the time points of the
+  default. The measurement refuses any record whose frames are not exactly 12 cycles long, so a
+  result of a run with this fault can never be scored.
 
 ## Bench: input taken at the pins
 
@@ -67,7 +71,8 @@ runs of the schematic at tt unless a line says otherwise.
   take 104 minutes, far past the 30-minute CI budget.
 - Cause: about 5500 transistors, most of them in the control's kit cells, evaluated at every
   step; the 5 ns tstep also capped every step.
-- Fix: KLU (`option klu`, in the whole-converter decks only, as it breaks .noise), Gear,
-  reltol 1e-3 and a 10 ns step ceiling, and cut frame counts: conv 8, dc 10, dacforce 9 and
-  power 4. Of each run, about 200 s goes to expanding the kit's device subcircuits before the
-  first time step. The measured frame time is in the README.
+- Fix, in part: KLU (`option klu`, in the whole-converter decks only, as it breaks .noise),
+  reltol 1e-3, and cut frame counts: conv 8, dc 10, dacforce 9 and power 4. Of each run, about
+  200 s goes to expanding the kit's device subcircuits before the first time step. The step
+  control that the flip-flops need (see above) took most of the gain back, so the CI run is
+  still far longer than 30 minutes. The measured frame time is in the README.
