@@ -30,7 +30,7 @@ fast corners are judged by `signoff run` in CI.
 | dnl_carries | worst DNL at the four major carries, 20 mismatch samples | at most 0.8 LSB | 0.083 LSB | `dnl` |
 | power | total power at 104 kS/s, reference charge included | at most 20 uW | 6.97 uW | `power` |
 | comp_energy | comparator energy, windowed over full conversion | at most 0.70 | 0.568 | `power` |
-| conversion_tt | worst code error, sine near the window limit and a step beyond it | at most 2 LSB | RESULT_CONV | `conv` |
+| conversion_tt | worst code error, sine near the window limit and a step beyond it | at most 2 LSB | 0 LSB | `conv` |
 | dc_codes | worst code error, four DC inputs full and windowed | at most 2 LSB | RESULT_DC | `dc` |
 | dac_force | worst flip-point error at the major carries, common offset removed | at most 1 LSB | RESULT_FORCE | `dacforce` |
 
