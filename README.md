@@ -31,8 +31,8 @@ fast corners are judged by `signoff run` in CI.
 | power | total power at 104 kS/s, reference charge included | at most 20 uW | 6.97 uW | `power` |
 | comp_energy | comparator energy, windowed over full conversion | at most 0.70 | 0.568 | `power` |
 | conversion_tt | worst code error, sine near the window limit and a step beyond it | at most 2 LSB | 0 LSB | `conv` |
-| dc_codes | worst code error, four DC inputs full and windowed | at most 2 LSB | RESULT_DC | `dc` |
-| dac_force | worst flip-point error at the major carries, common offset removed | at most 1 LSB | RESULT_FORCE | `dacforce` |
+| dc_codes | worst code error, four DC inputs full and windowed | at most 2 LSB | 0 LSB | `dc` |
+| dac_force | worst flip-point error at the major carries, common offset removed | at most 1 LSB | not measured (the run lost a counter cycle) | `dacforce` |
 
 The comparator bench `comp_tran` also gives a decision time of 7.55 ns at 0.1 LSB overdrive,
 408.6 fJ a decision and no wrong decision at tt. At ss_cold and ff_hot the comparator noise is

@@ -45,17 +45,18 @@ runs of the schematic at tt unless a line says otherwise.
   conv and dacforce benches at tt, and once an EOC that never came. In one dacforce record bit 3
   of the cycle counter was set at a falling edge of CLK, where no register may change. The
   faults moved with the integration method, reltol, the step ceiling and the solver (KLU or
-  sparse), so they came from the simulation and not from the circuit.
-- Cause: ngspice's truncation-error control takes the larger of reltol times a charge and
+  sparse), which points to the simulation rather than the circuit. The cause is not settled.
+- Likely cause: ngspice's truncation-error control takes the larger of reltol times a charge and
   chgtol (10 fC by default). The kit's standard-cell netlists carry no parasitics, so the
   internal nodes of their flip-flops hold well under 10 fC, and the step control never looked
   at them. Steps across a clock edge were then long enough for new data to pass the master and
   slave latches of a flip-flop at once.
-- Fix: chgtol 1e-16 in the whole-converter decks, with Gear, reltol 1e-3 and a 10 ns step
-  ceiling, and sky130_fd_sc_hd__dlclkp_4 for the register and main clock gates. The power bench
-  at tt then counted every cycle. The setting costs about four times the time points of the
-  default. The measurement refuses any record whose frames are not exactly 12 cycles long, so a
-  result of a run with this fault can never be scored.
+- Fix, in part: chgtol 1e-16 in the whole-converter decks, with Gear, reltol 1e-3 and a 10 ns
+  step ceiling, and sky130_fd_sc_hd__dlclkp_4 for the register and main clock gates. The power
+  and conv benches at tt then counted every cycle, but the dacforce bench at tt still ran a
+  13-cycle first frame, so the fault is not closed. The setting costs about four times the time
+  points of the default. The measurement refuses any record whose frames are not exactly 12
+  cycles long, so a result of a run with this fault can never be scored.
 
 ## Bench: input taken at the pins
 
