@@ -44,13 +44,10 @@ option klu
 option reltol=1e-3 chgtol=1e-16
 option method=gear
 save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-save v(xdut.xcore.topp) v(xdut.xcore.topn)
 tran 5n 97.7u 0 10n
 linearize
 * input at the source, ahead of the 1 kOhm, because the pins carry the switches' kickback
 let vdiff = v(inp_in) - v(inn_in)
-let topdiff = v(xdut.xcore.topn) - v(xdut.xcore.topp)
 wrdata dc.txt vdiff v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-wrdata dc_top.txt topdiff
 .endc
 .end
