@@ -2,21 +2,19 @@ ashkip conv: sine near the window limit with a step beyond the window and back
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
 .include ../spice/wireloads.spice
-.include ../build/ctrl/ashkip_ctrl.spice
+.include ../spice/ashkip_ctrl_cosim.spice
 .include converter.spice
 
 * -0.5 dBFS at 1.02 kHz moves 29.8 LSB a frame at its zero crossing, which sits at the sample
-* of frame 0, so windowed frames 1 and 3 nearly fill the 64 codes of their windows; the sine
-* rises to code 630 by frame 4
+* of frame 4, so the windowed frames 1 to 7 nearly fill the 64 codes of their windows
 .param amplitude={0.944*(vrefp-vrefn)} fin=1.02k frame={12*period}
-.param phase={-360*fin*(first_edge+1.5*period)}
+.param phase={-360*fin*(first_edge+4*frame+1.5*period)}
 
-* a -600 LSB step 20 ns after frame 4 samples, so windowed frame 5 (input near code 58)
-* saturates at its window's lower edge and full frame 6 converts the step (code 87); back
-* 20 ns after frame 6 samples, so windowed frame 7 (input near code 714) saturates at its
-* window's upper edge
-.param step={-600*(vrefp-vrefn)/512} step_on={first_edge+4*frame+1.5*period+20n}
-.param step_off={first_edge+6*frame+1.5*period+20n}
+* a -600 LSB step 20 ns after frame 8 samples, so windowed frame 9 saturates at its window's
+* lower edge and full frame 10 converts the step; back 20 ns after frame 10 samples, so windowed
+* frame 11 saturates at its window's upper edge and full frame 12 finds the sine again
+.param step={-600*(vrefp-vrefn)/512} step_on={first_edge+8*frame+1.5*period+20n}
+.param step_off={first_edge+10*frame+1.5*period+20n}
 
 vcm_in cm_in 0 {vcm}
 vsin_p sin_p cm_in SIN(0 {amplitude/2} {fin} 0 0 {phase})
@@ -39,14 +37,16 @@ vcode9 code_in9 0 0
 
 .control
 set num_threads=1
+shell bash $ROOT/scripts/check_cosim.sh
+
 * KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
-* chgtol 1e-16 so that the step control sees the kit flip-flops' internal nodes, which carry
-* well under the default 10 fC; without it a counter flip-flop raced through at a clock edge.
+* xtrtol 7 keeps the truncation tolerance that ngspice lowers to 1 for XSPICE devices.
+set xtrtol=7
 option klu
-option reltol=1e-3 chgtol=1e-16
+option reltol=1e-3
 option method=gear
 save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 5n 78.4u 0 10n
+tran 5n 126.5u 0 10n
 linearize
 * input at the source, ahead of the 1 kOhm, because the pins carry the switches' kickback
 let vdiff = v(inp_in) - v(inn_in)

@@ -2,7 +2,7 @@ ashkip dacforce: flip points of the carry codes 128, 256, 512 and 768 in DAC-for
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
 .include ../spice/wireloads.spice
-.include ../build/ctrl/ashkip_ctrl.spice
+.include ../spice/ashkip_ctrl_cosim.spice
 .include converter.spice
 
 * code bits and input halves, written by ashkip_meas.stimulus
@@ -13,11 +13,13 @@ vforce force_in 0 {vdd}
 
 .control
 set num_threads=1
+shell bash $ROOT/scripts/check_cosim.sh
+
 * KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
-* chgtol 1e-16 so that the step control sees the kit flip-flops' internal nodes, which carry
-* well under the default 10 fC; without it a counter flip-flop raced through at a clock edge.
+* xtrtol 7 keeps the truncation tolerance that ngspice lowers to 1 for XSPICE devices.
+set xtrtol=7
 option klu
-option reltol=1e-3 chgtol=1e-16
+option reltol=1e-3
 option method=gear
 save v(inp_in) v(inn_in) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.trk) v(cmp_out)
 tran 2n 79u 0 10n

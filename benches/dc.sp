@@ -2,7 +2,7 @@ ashkip dc: mid-code inputs of codes 5, 301, 722 and 1018, each converted full an
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
 .include ../spice/wireloads.spice
-.include ../build/ctrl/ashkip_ctrl.spice
+.include ../spice/ashkip_ctrl_cosim.spice
 .include converter.spice
 
 .param frame={12*period} lsb={(vrefp-vrefn)/512}
@@ -37,11 +37,13 @@ vcode9 code_in9 0 0
 
 .control
 set num_threads=1
+shell bash $ROOT/scripts/check_cosim.sh
+
 * KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
-* chgtol 1e-16 so that the step control sees the kit flip-flops' internal nodes, which carry
-* well under the default 10 fC; without it a counter flip-flop raced through at a clock edge.
+* xtrtol 7 keeps the truncation tolerance that ngspice lowers to 1 for XSPICE devices.
+set xtrtol=7
 option klu
-option reltol=1e-3 chgtol=1e-16
+option reltol=1e-3
 option method=gear
 save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 tran 5n 97.7u 0 10n

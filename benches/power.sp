@@ -1,4 +1,4 @@
-ashkip power: a full and a windowed frame after two frames of settling
+ashkip power: the full and the windowed frame that follow reset
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
 .include ../spice/wireloads.spice
@@ -31,7 +31,7 @@ option klu
 option reltol=1e-3 chgtol=1e-16
 option method=gear
 save v(xdut.trk) v(win) v(eoc) i(vdda) i(vddd) i(vrefp_src) i(vrefn_src) i(vcm_src)
-tran 1n 40.5u 0 10n
+tran 1n 21.2u 0 10n
 let i_vdda = -i(vdda)
 let i_vddd = -i(vddd)
 let i_vrefp = -i(vrefp_src)

@@ -5,7 +5,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 pdk_root=${PDK_ROOT:-/opt/pdk}
 cells=$pdk_root/sky130A/libs.ref/sky130_fd_sc_hd
 liberty=$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-out=$root/build/ctrl
+out=${1:-$root/build/ctrl}
 
 # abc hangs where TERM is unset or dumb and TMPDIR is long
 export TMPDIR=/tmp

@@ -8,7 +8,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-NETLIST = ROOT / "build/ctrl/ashkip_ctrl.spice"
 
 PORTS = (
     ["clk", "rst_n", "full", "dacforce"]
@@ -32,12 +31,15 @@ def joined_lines(path):
 
 
 @pytest.fixture(scope="module")
-def netlist():
-    result = subprocess.run(["bash", str(ROOT / "scripts/synth_ctrl.sh")], cwd=ROOT,
+def netlist(tmp_path_factory):
+    # synthesise into a folder of the test's own, so that the build's gate netlist keeps its time
+    # and the Icarus image built from it still counts as fresh
+    out = tmp_path_factory.mktemp("ctrl")
+    result = subprocess.run(["bash", str(ROOT / "scripts/synth_ctrl.sh"), str(out)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert re.search(r"cells = [1-9]", result.stdout)
-    return joined_lines(NETLIST)
+    return joined_lines(out / "ashkip_ctrl.spice")
 
 
 @pytest.fixture(scope="module")
