@@ -1,11 +1,12 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CELLS := tgate top_reset dac_switch comparator cdac_half
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl stimulus sim test clean
+.PHONY: all netlists ctrl stimulus sim test clean layout
 
-all: netlists ctrl stimulus
+all: netlists ctrl stimulus layout
 
 netlists: $(NETLISTS)
 
@@ -19,10 +20,24 @@ build/xschem/%.spice: xschem/%.sch
 xschem/cdac_half.sch: scripts/gen_cdac_half.py
 	python3 scripts/gen_cdac_half.py > $@
 
-ctrl: build/ctrl/ashkip_ctrl.spice
+layout: build/layout/cdac_half.gds
 
-build/ctrl/ashkip_ctrl.spice: rtl/ashkip_ctrl.sv scripts/synth_ctrl.sh
+build/layout/cdac_half.gds: layout/cdac_half.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/cdac_half.tcl < /dev/null > build/layout/cdac_half.log
+	@test -s $@
+
+ctrl: build/ctrl/ashkip_ctrl.spice build/ctrl/ashkip_ctrl_cosim
+
+build/ctrl/ashkip_ctrl.spice build/ctrl/ashkip_ctrl.v &: rtl/ashkip_ctrl.sv scripts/synth_ctrl.sh scripts/json_to_spice.py
 	bash scripts/synth_ctrl.sh
+
+# the co-simulated view: the same gate netlist on the kit's functional models, in Icarus
+build/ctrl/ashkip_ctrl_cosim: build/ctrl/ashkip_ctrl.v sim/ashkip_ctrl_cosim.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s ashkip_ctrl_cosim -o $@ sim/ashkip_ctrl_cosim.v $< \
+	  $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
 
 stimulus: build/stim/dacforce.spice
 
@@ -33,12 +48,34 @@ build/stim/dacforce.spice: ashkip_meas/stimulus.py
 sim: all
 	signoff sim signoff/ashkip.toml dc --corner tt
 
+.PHONY: sim-gates step-sweep
+
+# both views of the control at tt and ss_cold, compared cycle by cycle; hours of CPU
+sim-gates: all
+	bash scripts/sim_gates.sh
+
+step-sweep: all
+	bash scripts/step_sweep.sh
+
+# The configurations run side by side, because the array's own sign-off is mostly one core and
+# would otherwise follow the converter's on CI's critical path. Each log is printed whole.
 test: all
 	python3 -m pytest -q tests
+	@mkdir -p build/test
+	@status=0; pids=""; configs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/test/$$name.log 2>&1 & \
+	  pids="$$pids $$!"; configs="$$configs $$name"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $$configs; do echo "== signoff run signoff/$$name.toml"; cat build/test/$$name.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build
+
+.PHONY: crossings
+crossings: all
+	bash scripts/crossings.sh

@@ -22,8 +22,9 @@ exists in the project now or is still to come.
      - blocks dnl_carries
      - A 4 x 4 um unit (about 34.5 fF, 0.70 % on the older figure, 17.7 pF a half). Every unit is a
        separate instance in ``cdac_half``.
-     - Now: the ``dnl`` bench over its 20 fixed-seed samples in ``signoff run``. To come: a one-off
-       ``dnl`` run with the unit mismatch scaled to the older figure, recorded in doc/.
+     - Now: the ``dnl`` bench over its 20 fixed-seed samples in ``signoff run``, on the extracted
+       array. The one-off ``dnl`` run with the unit mismatch raised to the older figure (Review
+       runs, R1) gave a worst carry DNL of 0.544 LSB over its 20 samples, on the schematic.
    * - R2
      - One whole-converter frame costs minutes of CPU, so the planned frame counts push CI far past
        30 minutes.
@@ -42,7 +43,8 @@ exists in the project now or is still to come.
      - The ``dnl`` bench takes every threshold from V(TOPN) - V(TOPP), which is linear in the input
        and free of the comparator offset.
      - Now: the ``dnl`` bench, which stops without a figure unless it finds all twelve thresholds in
-       a sample. To come: a one-off run with a copy of the comparator unbalanced by 10 mV.
+       a sample. The one-off run with a copy of the comparator unbalanced by 10 mV (Review runs,
+       R3) found all twelve thresholds in each of its 20 samples, worst carry DNL 0.090 LSB.
    * - R4
      - DOUT loaded from the SAR register keeps bit 0 at its trial value, so mid-code 722 reads 723.
      - blocks dc_codes
@@ -92,3 +94,43 @@ exists in the project now or is still to come.
        clock trees carry the same insertion delay.
      - Now: the ``dc`` and ``conv`` benches at tt. To come: hold slack of the control through the
        OpenROAD flow at the slow and fast corners.
+   * - R11
+     - Found in simulation. With the control as kit transistors a whole-converter frame costs
+       about 360 s of CPU at tt, because the kit flip-flops need chgtol 1e-16. The CI run took
+       6,810 s of its 7,200 s limit with no whole-converter row judged at ss_cold or ff_hot.
+     - CI can't run
+     - The co-simulated view of the control (``spice/ashkip_ctrl_cosim.spice``): the same gate
+       netlist in Icarus through d_cosim, behind kit gates on every pin. conv, dc and dacforce
+       run it at about 30 s of CPU a frame. Only ``power`` keeps the transistor view, because its
+       VDDD current is part of the total.
+     - Now: the frame times and the CI wall time in the README.
+   * - R12
+     - The transistor-view dacforce run at tt lost a counter cycle in its first frame, so
+       dac_force was never measured.
+     - blocks dac_force
+     - The ``dacforce`` bench runs the co-simulated view.
+     - Now: ``dac_force`` through ``signoff sim`` at tt, ss_cold and ff_hot and in ``signoff run``
+       at every corner.
+   * - R13
+     - The co-simulated view cannot lose a cycle, so a transistor-level fault of the kit cells
+       that no timing path shows (the lost cycle of R12) would pass unseen.
+     - blocks dac_force
+     - ``make sim-gates`` runs the transistor view and the co-simulated view on the same stimulus
+       at tt and ss_cold, with reset released, FULL and DACFORCE raised and dropped, and compares
+       DOUT, EOC and CMP_OUT cycle by cycle. The lost cycle must first be explained.
+     - See the view comparison in doc/views.md, outside CI.
+   * - R14
+     - The power run in the transistor view cannot start before the extraction of the drawn
+       array, which puts CI's critical path past 30 minutes.
+     - CI misses its aim
+     - ``power`` measures the full and the windowed frame that follow reset, the co-simulated
+       decks drop chgtol 1e-16, and one co-simulated frame was timed before the frame counts
+       were fixed.
+     - Now: the CI wall time and each bench's CPU time in the README.
+   * - R15
+     - Under mirror symmetry in both axes C0 and CL, one unit each, cannot both take the centre
+       site, so a centroid check of every bit fails by construction.
+     - minor
+     - C0 takes the centre site and CL the next site of an axis, with a dummy mirrored opposite
+       it. The centroid check states the exception for CL.
+     - The pytest test of the placement table printed by the layout script.

@@ -77,3 +77,40 @@ runs of the schematic at tt unless a line says otherwise.
   200 s goes to expanding the kit's device subcircuits before the first time step. The step
   control that the flip-flops need (see above) took most of the gain back, so the CI run is
   still far longer than 30 minutes. The measured frame time is in the README.
+
+## Co-simulated control: time reversal between ngspice and Icarus
+
+- Seen: the first dacforce run at tt with the co-simulated control printed "XSPICE time is
+  behind vtime" and "Error: time reversal (51.282934 us -> 51.282905 us) in Icarus Shim VPI"
+  at the falling CLK edge of cycle 3 of frame 5, where cmp_clk rises. The run went on to the
+  end and its flip points were right (0.042 LSB), but the sign-off voids any run with such an
+  error, and rightly, since the control may have seen its inputs out of order. With the input
+  bridges' delay raised from 0.1 ns to their default 1 ns the run at tt was clean, but dc and
+  dacforce at ss_cold still stopped on two to six such errors, each less than 1 ns back, just
+  after a rising CLK edge.
+- Cause: XSPICE's d_cosim cannot take back a time step. When Icarus changes an output inside
+  a step that ngspice has already solved, and the output's delay is shorter than the part of
+  the step that lies after it, d_cosim cuts the step back to just after the output. If ngspice
+  then fails to converge on the shortened step (the clock edge switches the sampling switches
+  and the whole DAC), it cuts the step further, behind the time that Icarus has reached. The
+  d_cosim output delay was 0.1 ns against a 10 ns step ceiling.
+- Fix: the d_cosim output delay is 10 ns, the step ceiling of the whole-converter benches, so
+  no step is ever cut back for an output. dc and dacforce at ss_cold and dacforce at tt then
+  ran clean (dc every code exact, dacforce 0.046 and 0.041 LSB). Every output of
+  the control now comes 10 ns after its clock edge, which the 400 ns half cycle absorbs. A
+  bench with a longer step ceiling must raise the delay with it.
+
+## Top-plate reset: lvt PMOS leaking at 125 C and low supply
+
+- Seen: at the crossing of ff transistors with a 1.62 V supply at 125 C (`make crossings`,
+  `ff_hot_vdd_low`) the dc bench read 14 for code 5 and 1009 for code 1018 in full conversions,
+  9 LSB toward mid-scale, while the windowed conversions of the same inputs were exact. At
+  ff_hot (1.98 V) the same inputs were at most 1 LSB off.
+- Cause: in a full conversion of an input near full scale the first trial codes take one top
+  plate to about 1.48 V. The PMOS devices of `top_reset` (to VCM and across the two plates)
+  were pfet_01v8_lvt with their gates at VDD when off, so at 1.62 V they were off by only
+  0.14 V of gate drive and leaked the top-plate charge away at 125 C. The windowed conversion
+  keeps both plates near VCM, so it was not hurt.
+- Fix: the three PMOS devices of `top_reset` are pfet_01v8 (standard threshold). The NMOS devices,
+  still lvt, carry the reset current near 0.75 V. The dc bench then read every code exactly at
+  `ff_hot_vdd_low` and at ss_cold, where the weaker reset matters most.
