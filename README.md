@@ -19,29 +19,73 @@ window saturates at its edge, so the window holds for full-scale sines below abo
 
 ## Results
 
-Every figure below comes from the schematic: xschem leaf cells, hand-written SPICE above them,
-estimated wire loads and the control as kit standard cells, simulated in ngspice 45 through
-`signoff sim signoff/ashkip.toml BENCH --corner tt`. No block is drawn yet. Rows at the slow and
-fast corners are judged by `signoff run` in CI.
+The figures below come from `signoff run signoff/ashkip.toml`, run by `.ci/run` on a clean clone
+of this revision. The capacitor array `cdac_half` is drawn and its extracted netlist is
+simulated. Every other block is the schematic: xschem leaf cells, hand-written SPICE above them
+and estimated wire loads for the routes outside the array. The whole-converter benches `conv`,
+`dc` and `dacforce` run the control co-simulated, and `power` runs it as kit transistors (see
+Control views below).
 
-| row | figure | limit | at tt | run |
-|---|---|---|---|---|
-| comp_noise | comparator input-referred noise, .noise estimate | at most 0.8 mV rms | 0.254 mV | `comp_noise` |
-| dnl_carries | worst DNL at the four major carries, 20 mismatch samples | at most 0.8 LSB | 0.083 LSB | `dnl` |
-| power | total power at 104 kS/s, reference charge included | at most 20 uW | 6.97 uW | `power` |
-| comp_energy | comparator energy, windowed over full conversion | at most 0.70 | 0.568 | `power` |
-| conversion_tt | worst code error, sine near the window limit and a step beyond it | at most 2 LSB | 0 LSB | `conv` |
-| dc_codes | worst code error, four DC inputs full and windowed | at most 2 LSB | 0 LSB | `dc` |
-| dac_force | worst flip-point error at the major carries, common offset removed | at most 1 LSB | not measured (the run lost a counter cycle) | `dacforce` |
+| row | figure | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| conversion, conversion_tt | worst code error, sine near the window limit, a step beyond the window and back | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | `conv` |
+| dc_codes | worst code error, codes 5, 301, 722 and 1018, full and windowed, and FULL high | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | `dc` |
+| dac_force | worst flip-point error at the major carries, common offset removed | at most 1 LSB | 0.056 LSB | 0.061 LSB | 0.053 LSB | `dacforce` |
+| dnl_carries | worst DNL at the four major carries, 20 fixed-seed mismatch samples | at most 0.8 LSB | 0.119 LSB | | | `dnl` |
+| comp_noise | comparator input-referred noise, .noise estimate | at most 0.8 mV rms | 0.254 mV | 0.188 mV | 0.343 mV | `comp_noise` |
+| power | total power at 104 kS/s, reference charge included | at most 20 uW | 8.20 uW | | | `power` |
+| comp_energy | comparator energy of a windowed conversion over a full one | at most 0.70 | 0.568 | | | `power` |
 
-The comparator bench `comp_tran` also gives a decision time of 7.55 ns at 0.1 LSB overdrive,
-408.6 fJ a decision and no wrong decision at tt. At ss_cold and ff_hot the comparator noise is
-0.188 and 0.343 mV rms and the decision time 9.71 and 6.06 ns (`comp_noise` and `comp_tran`
-through `signoff sim`, schematic).
+The rows at tt alone are stated at typical by the specification, and the mismatch samples of
+dnl_carries run at tt. The `dacforce` bench saw no CMP_OUT decision other than the expected one
+in any of its three runs. The 1 LSB errors of `conv` are inputs within 0.1 LSB of a code
+transition. At ff_hot, though, mid-code inputs of `dc` and `conv` read 1 LSB off in both modes, so
+some error near 0.5 LSB is left there, and its cause is not yet known.
 
-Rows that are not met yet, and parts not built yet, are listed in `signoff/pending` with their
-figures and reasons. The SNDR, SFDR and ENOB rows need the real-number model, which does not
-exist yet.
+Of the 8.20 uW, the references take 5.78 uW, the control and switch drivers on VDDD 2.09 uW and
+the comparator on VDDA 0.33 uW. The reference share is over the 5 uW that the plan budgets for it,
+because the drawn array's bottom wiring carries more capacitance to VSS than was estimated
+(Capacitor array layout, Extracted capacitance).
+
+The array's own sign-off, `signoff run signoff/cdac_half.toml`, ends in SIGNOFF PASS: DRC clean
+in Magic and in the kit's KLayout deck, LVS matched, and each bit's extracted capacitance within
+0.0028 unit of its binary weight at every corner (project limit 0.1 unit). Its planted fault, a
+missing top-plate strap, is caught by LVS. The comparator's planted fault, an input pair drawn at
+a tenth of its width, is caught by comp_noise at ff_hot (1.03 mV).
+
+The comparator bench `comp_tran` gives a decision time at 0.1 LSB overdrive of 7.55 ns at tt,
+9.71 ns at ss_cold and 6.06 ns at ff_hot, with no wrong decision (`signoff sim`, schematic). No
+locked row uses it, so `signoff run` does not run it.
+
+Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
+The SNDR row and the stretch rows need the real-number model, which is not built. The control has
+not yet been through the OpenROAD flow, and its logic bench and reset test are not built.
+
+## Further records
+
+| document | contents |
+|---|---|
+| doc/layout.md | placement, routing, sign-off and extracted capacitance of the drawn array |
+| doc/crossings.md | the blocks' shortest benches at the crossings of the operating range |
+| doc/review_runs.md | one-off runs for the design review: older MIM mismatch figure (R1), unbalanced comparator (R3) |
+| doc/design_review.rst | the review table: failing case, severity, fix and covering run |
+| doc/failures.md | each design failure met, with its cause and fix |
+
+## Control views
+
+The control `ashkip_ctrl` has two views with the same ports, and a bench picks one by the file
+that it includes. The transistor view (`build/ctrl/ashkip_ctrl.spice`) is the synthesised gate
+netlist as the kit's transistor-level cells. The co-simulated view
+(`spice/ashkip_ctrl_cosim.spice`) runs the same gate netlist on the kit's functional models in
+Icarus, through an XSPICE d_cosim instance. Every input enters it through a kit gate on VDDD and
+a bridge, and every output leaves through a bridge at the corner's supply and a kit buffer on
+VDDD, so the core sees real edges and loads. The co-simulated outputs come 10 ns after their
+clock edge (Design failures, time reversal between ngspice and Icarus). The view checks before
+each run that its Icarus image exists and is newer than the gate netlist, and stops the run
+otherwise.
+
+The co-simulated view leaves out the control's own timing and any fault of the kit cells'
+transistors. The first is for static timing after the OpenROAD flow, which is not built yet.
 
 ## Layout of the project
 
@@ -49,40 +93,63 @@ exist yet.
 |---|---|
 | `xschem/` | leaf cells: `tgate`, `top_reset`, `dac_switch`, `comparator`, `cdac_half` |
 | `scripts/gen_cdac_half.py` | writes the regular `cdac_half` schematic, committed beside it |
-| `spice/` | hand-written upper levels: `ashkip_core`, `ashkip`, `wireloads` |
+| `layout/cdac_half.tcl` | Magic Tcl script that draws the array and prints its placement table |
+| `spice/` | hand-written upper levels: `ashkip_core`, `ashkip`, `wireloads`, and the co-simulated control view |
 | `rtl/ashkip_ctrl.sv` | the control, synthesised by Yosys to sky130_fd_sc_hd |
+| `sim/` | the wrapper that gives the gate netlist one input and one output vector for d_cosim |
 | `tb/` | Icarus testbench of the control against a behavioural comparator |
 | `benches/` | ngspice decks of the sign-off benches |
 | `ashkip_meas/` | measurement package (codes, expected codes, DNL, flip points, power) |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `crossings/`, `review/` | configurations run outside CI: the crossings, and the review runs |
+| `tests/` | pytest tests, and the planted faults in `tests/faults/` |
+| `doc/` | records listed above, and a picture of the array |
 
 ## Commands
 
-    make sim     # one whole-converter run at tt (the dc bench), printing its codes
-    make test    # pytest, then signoff run on each configuration in signoff/
+    make sim        # one whole-converter run at tt (the dc bench), printing its codes
+    make test       # pytest, then signoff run on each configuration in signoff/
+    make crossings  # the shortest benches at the crossings of the operating range, outside CI
 
-`make` alone netlists the leaf cells into build/xschem, synthesises the control into
-build/ctrl and writes the dacforce stimulus into build/stim. Nothing under build/ is committed.
+`make` alone netlists the leaf cells into build/xschem, synthesises the control into build/ctrl
+and builds its Icarus image there, writes the dacforce stimulus into build/stim and draws the
+array into build/layout. Nothing under build/ is committed.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Yosys with read_slang, Icarus Verilog 13, Python 3 with
-numpy, scipy, pytest and matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
-sign-off command. `signoff run` judges every bench at every corner against the specification's
-locked rows, and only SIGNOFF PASS on its last line is signed off. `.ci/run` installs the Python
-packages and runs `make test`.
+The project needs ngspice 45 with XSPICE and Icarus co-simulation (d_cosim, ivlng), xschem,
+Yosys with read_slang, Icarus Verilog 13, Magic, Netgen, KLayout, Python 3 with numpy, scipy,
+pytest and matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command.
+`signoff run` judges every bench at every corner against the specification's locked rows, and
+only SIGNOFF PASS on its last line is signed off. `.ci/run` installs the Python packages, checks
+that the tools are there and runs `make test`.
 
 ## Run time
 
-One whole-converter frame (12 cycles, 9.6 us) at tt costs about 360 s of CPU with the settings
-the whole-converter benches use (KLU, Gear, reltol 1e-3, chgtol 1e-16, 10 ns step ceiling). The
-figure comes from the `power` bench at tt through `signoff sim`: 28.6 minutes of CPU for 40.5 us,
-of which about 200 s is the expansion of the kit's device subcircuits before the first step,
-measured with four such runs sharing the machine. The tighter charge tolerance, which the
-control's flip-flops need for a trustworthy count (Design failures, the counter flip-flop that
-raced through at a clock edge), costs about four times the time points of the default.
+`.ci/run` took 20 minutes 42 seconds of wall time on a clean clone on 8 cores, of which
+`signoff run signoff/ashkip.toml` took 20 minutes (76 minutes of CPU). Other simulations shared
+the machine during that run, with a load of about 10 on the 8 cores, so the figures below are
+upper bounds. The runs of one bench go side by side, so the longest run, `power`, sets the time.
 
-A whole CI run has not been timed yet. At that rate the whole-converter benches at three corners
-(about 90 frames) need about 9 hours of CPU, so CI is far past its 30-minute aim, and each of
-those benches has a 150-minute time-out. Cutting this cost is open work.
+| bench | runs | frames a run | wall time a run | per frame |
+|---|---|---|---|---|
+| `power` (transistor view) | 1 | 2 | 826 s | 413 s |
+| `conv` (co-simulated) | 3 | 13 | 427 to 435 s | 33 s |
+| `dc` (co-simulated) | 3 | 10 | 418 to 479 s | 42 to 48 s |
+| `dacforce` (co-simulated) | 3 | 9 | 371 to 389 s | 41 to 43 s |
+| `dnl` (core alone, mismatch) | 20 | 2 | 80 to 123 s | |
+| `comp_noise` | 3 | | 18 to 20 s | |
+
+On a quieter machine, with about four runs sharing it, one co-simulated frame at tt took 29 s of
+CPU in `dc` (10 frames in 288 s) and 32 s in `conv`, against about 380 s in the transistor view
+(`power`, 13.2 minutes of CPU for its two frames). These were timed, with an earlier setting of
+the view's output delay, before the frame counts were fixed. The transistor view takes about
+28 s from the start of ngspice to the first clock edge, measured on a 0.41 us run of the `power`
+deck through `signoff sim`.
+
+The co-simulated decks run with `set xtrtol=7`, which keeps the truncation tolerance that ngspice
+otherwise lowers to 1 for XSPICE devices. At tt the same decks without it gave the same figures
+(dc 0 LSB, conv 1 LSB at the same two inputs, dacforce 0.042 LSB), in 31 minutes of CPU for the
+three against 17 minutes with it, the first on a busier machine.
+They do not need the charge tolerance of 1e-16 that the kit flip-flops need in the transistor
+view.
