@@ -38,14 +38,14 @@ Control views below).
 
 The rows at tt alone are stated at typical by the specification, and the mismatch samples of
 dnl_carries run at tt. The `dacforce` bench saw no CMP_OUT decision other than the expected one
-in any of its three runs. The 1 LSB errors of `conv` are inputs within 0.1 LSB of a code
-transition. At ff_hot, though, mid-code inputs of `dc` and `conv` read 1 LSB off in both modes, so
-some error near 0.5 LSB is left there, and its cause is not yet known.
+in any of its three runs. The 1 LSB errors of `conv` at tt and ss_cold are inputs within
+0.1 LSB of a code transition. At ff_hot, though, mid-code inputs of `dc` and `conv` read 1 LSB
+off in both modes, so an error near 0.5 LSB is left there, and its cause is not yet known.
 
 Of the 8.20 uW, the references take 5.78 uW, the control and switch drivers on VDDD 2.09 uW and
-the comparator on VDDA 0.33 uW. The reference share is over the 5 uW that the plan budgets for it,
-because the drawn array's bottom wiring carries more capacitance to VSS than was estimated
-(Capacitor array layout, Extracted capacitance).
+the comparator on VDDA 0.33 uW. The reference share is over its budget of 5 uW (Ashkip
+architecture, Blocks and budgets), because the drawn array's bottom wiring carries more
+capacitance to VSS than was estimated (Capacitor array layout, Extracted capacitance).
 
 The array's own sign-off, `signoff run signoff/cdac_half.toml`, ends in SIGNOFF PASS: DRC clean
 in Magic and in the kit's KLayout deck, LVS matched, and each bit's extracted capacitance within
@@ -126,19 +126,20 @@ that the tools are there and runs `make test`.
 
 ## Run time
 
-`.ci/run` took 20 minutes 42 seconds of wall time on a clean clone on 8 cores, of which
-`signoff run signoff/ashkip.toml` took 20 minutes (76 minutes of CPU). Other simulations shared
-the machine during that run, with a load of about 10 on the 8 cores, so the figures below are
-upper bounds. The runs of one bench go side by side, so the longest run, `power`, sets the time.
+`.ci/run` took 21 minutes 46 seconds of wall time on a clean clone on 8 cores (88 minutes of
+CPU), of which `make test` took 1,305 s. The two sign-off configurations run side by side, and
+`signoff run signoff/ashkip.toml` sets the time. Other simulations shared the machine during that
+run, with a load of about 10 on the 8 cores, so the figures below are upper bounds. The runs of
+one bench go side by side, so the longest run, `power`, sets the time.
 
 | bench | runs | frames a run | wall time a run | per frame |
 |---|---|---|---|---|
-| `power` (transistor view) | 1 | 2 | 826 s | 413 s |
-| `conv` (co-simulated) | 3 | 13 | 427 to 435 s | 33 s |
-| `dc` (co-simulated) | 3 | 10 | 418 to 479 s | 42 to 48 s |
-| `dacforce` (co-simulated) | 3 | 9 | 371 to 389 s | 41 to 43 s |
-| `dnl` (core alone, mismatch) | 20 | 2 | 80 to 123 s | |
-| `comp_noise` | 3 | | 18 to 20 s | |
+| `power` (transistor view) | 1 | 2 | 957 s | 479 s |
+| `conv` (co-simulated) | 3 | 13 | 512 to 537 s | 39 to 41 s |
+| `dc` (co-simulated) | 3 | 10 | 436 to 472 s | 44 to 47 s |
+| `dacforce` (co-simulated) | 3 | 9 | 450 to 465 s | 50 to 52 s |
+| `dnl` (core alone, mismatch) | 20 | 2 | 67 to 124 s | |
+| `comp_noise` | 3 | | 16 to 17 s | |
 
 On a quieter machine, with about four runs sharing it, one co-simulated frame at tt took 29 s of
 CPU in `dc` (10 frames in 288 s) and 32 s in `conv`, against about 380 s in the transistor view
@@ -148,8 +149,8 @@ the view's output delay, before the frame counts were fixed. The transistor view
 deck through `signoff sim`.
 
 The co-simulated decks run with `set xtrtol=7`, which keeps the truncation tolerance that ngspice
-otherwise lowers to 1 for XSPICE devices. At tt the same decks without it gave the same figures
-(dc 0 LSB, conv 1 LSB at the same two inputs, dacforce 0.042 LSB), in 31 minutes of CPU for the
-three against 17 minutes with it, the first on a busier machine.
-They do not need the charge tolerance of 1e-16 that the kit flip-flops need in the transistor
-view.
+otherwise lowers to 1 for XSPICE devices. At tt, before the array was drawn, the same decks gave the
+same figures with it and without it (dc 0 LSB, conv 1 LSB at the same two inputs, dacforce
+0.042 LSB), in 17 minutes of CPU for the three with it against 31 minutes without it, the second
+on a busier machine. They do not need the charge tolerance of 1e-16 that the kit flip-flops need
+in the transistor view.

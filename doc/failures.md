@@ -114,3 +114,14 @@ runs of the schematic at tt unless a line says otherwise.
 - Fix: the three PMOS devices of `top_reset` are pfet_01v8 (standard threshold). The NMOS devices,
   still lvt, carry the reset current near 0.75 V. The dc bench then read every code exactly at
   `ff_hot_vdd_low` and at ss_cold, where the weaker reset matters most.
+
+## Reference power over its budget with the drawn array
+
+- Seen: with the extracted array in the power bench the references take 5.78 uW at tt (111 pJ
+  over a full and a windowed frame), over their budget of 5 uW. The total, 8.20 uW, still meets
+  the specification's 20 uW and the 14 uW budget of the whole.
+- Cause: the drawn array's bottom nets carry 2.1 pF to VSS a half (937 fF on B8 alone), mostly
+  the plates and tracks over the substrate, against the 0.36 pF that the wire-load estimate
+  assumed. Each switching of a bit charges that capacitance from VREFP.
+- Fix: none yet. Routing the bit tracks further from the substrate and the VSS rails would
+  lower it.
