@@ -58,14 +58,17 @@ exists in the project now or is still to come.
      - blocks dac_force at ff_hot
      - The forced codes of one frame stay within 450 codes of the sampled input.
      - Now: the ``dacforce`` bench at every corner, whose frames obey the rule (checked by a unit
-       test of the stimulus). To come: a one-off ff_hot run that forces a far code first.
+       test of the stimulus). The one-off ff_hot run that forces code 128 first at the flip of
+       768 moved that flip by 13 to 14 LSB, against 0.05 LSB in the bench's order (Control views
+       and reference runs, Far forced code at ff_hot).
    * - R6
      - An input step just after the sampling instant pushes a floating top plate past a rail while
        the bottom plates still track.
      - blocks conversion
      - The bottom switches open a delay cell after ``top_reset``, on the same falling edge.
-     - Now: the step beyond the window in the ``conv`` bench. To come: a make target sweeping an
-       800 LSB step over every cycle of a frame at tt and ff_hot.
+     - Now: the step beyond the window in the ``conv`` bench, and ``make step-sweep``, an 800 LSB
+       step in each of the 12 cycles of a frame at tt and ff_hot, both directions, every code
+       within 1 LSB (Control views and reference runs, Input step across the frame).
    * - R7
      - CL of the N half left on VREFP during tracking makes the halves sample with 511 and 512
        units, moving the thresholds by up to 1 LSB at code 1018.
@@ -118,7 +121,9 @@ exists in the project now or is still to come.
      - ``make sim-gates`` runs the transistor view and the co-simulated view on the same stimulus
        at tt and ss_cold, with reset released, FULL and DACFORCE raised and dropped, and compares
        DOUT, EOC and CMP_OUT cycle by cycle. The lost cycle must first be explained.
-     - See the view comparison in doc/views.md, outside CI.
+     - ``make sim-gates`` outside CI: no reading of 98 differed between the views at tt and
+       ss_cold, and the transistor view counted every cycle under two independent solver
+       settings (Control views and reference runs).
    * - R14
      - The power run in the transistor view cannot start before the extraction of the drawn
        array, which puts CI's critical path past 30 minutes.

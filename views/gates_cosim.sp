@@ -1,0 +1,29 @@
+ashkip gates, co-simulated control: reset, FULL for one frame, two forced frames, then normal conversion
+.include ../spice/ashkip.spice
+.include ../spice/core.spice
+.include ../spice/wireloads.spice
+.include ../spice/ashkip_ctrl_cosim.spice
+.include ../benches/converter.spice
+
+* inputs, FULL, DACFORCE and code bits, written by ashkip_meas.views
+.include ../build/views/gates.spice
+
+.control
+set num_threads=1
+shell bash $ROOT/scripts/check_cosim.sh
+
+* the settings of the co-simulated benches: KLU, Gear, reltol 1e-3, 10 ns ceiling, xtrtol 7
+set xtrtol=7
+option klu
+option reltol=1e-3
+option method=gear
+save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(cmp_out) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
++ v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran 5n 79u 0 10n
+rusage trantime tranpoints
+linearize
+let vdiff = v(inp_in) - v(inn_in)
+wrdata gates.txt vdiff v(xdut.trk) v(eoc) v(win) v(cmp_out) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
++ v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+.endc
+.end

@@ -68,6 +68,7 @@ not yet been through the OpenROAD flow, and its logic bench and reset test are n
 | doc/layout.md | placement, routing, sign-off and extracted capacitance of the drawn array |
 | doc/crossings.md | the blocks' shortest benches at the crossings of the operating range |
 | doc/review_runs.md | one-off runs for the design review: older MIM mismatch figure (R1), unbalanced comparator (R3) |
+| doc/views.md | the two views of the control compared cycle by cycle, the frame length under two solver settings, the input-step sweep and the far forced code |
 | doc/design_review.rst | the review table: failing case, severity, fix and covering run |
 | doc/failures.md | each design failure met, with its cause and fix |
 
@@ -85,7 +86,10 @@ each run that its Icarus image exists and is newer than the gate netlist, and st
 otherwise.
 
 The co-simulated view leaves out the control's own timing and any fault of the kit cells'
-transistors. The first is for static timing after the OpenROAD flow, which is not built yet.
+transistors. The first is for static timing after the OpenROAD flow, which is not built yet. The
+second is covered by `make sim-gates`, which runs both views on one stimulus with reset, FULL and
+DACFORCE moved, and found no difference in DOUT, EOC or CMP_OUT at tt or ss_cold (Control views
+and reference runs).
 
 ## Layout of the project
 
@@ -101,7 +105,7 @@ transistors. The first is for static timing after the OpenROAD flow, which is no
 | `benches/` | ngspice decks of the sign-off benches |
 | `ashkip_meas/` | measurement package (codes, expected codes, DNL, flip points, power) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `crossings/`, `review/` | configurations run outside CI: the crossings, and the review runs |
+| `crossings/`, `review/`, `views/` | configurations and decks run outside CI: the crossings, the review runs, and the view comparison with the step sweep |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
 | `doc/` | records listed above, and a picture of the array |
 
@@ -110,6 +114,8 @@ transistors. The first is for static timing after the OpenROAD flow, which is no
     make sim        # one whole-converter run at tt (the dc bench), printing its codes
     make test       # pytest, then signoff run on each configuration in signoff/
     make crossings  # the shortest benches at the crossings of the operating range, outside CI
+    make sim-gates  # both views of the control at tt and ss_cold, compared cycle by cycle (hours)
+    make step-sweep # an 800 LSB input step in each cycle of a frame at tt and ff_hot
 
 `make` alone netlists the leaf cells into build/xschem, synthesises the control into build/ctrl
 and builds its Icarus image there, writes the dacforce stimulus into build/stim and draws the
