@@ -136,7 +136,10 @@ that the tools are there and runs `make test`.
 CPU), of which `make test` took 1,305 s. The two sign-off configurations run side by side, and
 `signoff run signoff/ashkip.toml` sets the time. Other simulations shared the machine during that
 run, with a load of about 10 on the 8 cores, so the figures below are upper bounds. The runs of
-one bench go side by side, so the longest run, `power`, sets the time.
+one bench go side by side, so the longest run, `power`, sets the time. The sign-off queues the
+runs in the order of the locked rows and `power` waits for free cores, so the wall time moves
+with the machine's load. A second run on a clean clone of the same benches, with two other
+simulations sharing the machine, took 25 minutes 30 seconds, `power` alone 1,022 s.
 
 | bench | runs | frames a run | wall time a run | per frame |
 |---|---|---|---|---|
