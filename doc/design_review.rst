@@ -121,9 +121,11 @@ exists in the project now or is still to come.
      - ``make sim-gates`` runs the transistor view and the co-simulated view on the same stimulus
        at tt and ss_cold, with reset released, FULL and DACFORCE raised and dropped, and compares
        DOUT, EOC and CMP_OUT cycle by cycle. The lost cycle must first be explained.
-     - ``make sim-gates`` outside CI: no reading of 98 differed between the views at tt and
-       ss_cold, and the transistor view counted every cycle under two independent solver
-       settings (Control views and reference runs).
+     - ``make sim-gates`` outside CI. No reading of 98 differed between the views at tt on the
+       schematic array and at ss_cold on the extracted one. On the extracted array at tt,
+       though, the transistor view lost a counter cycle again, in two stimuli, so the finding
+       stays open and is listed in signoff/pending (Control views and reference runs, Lost
+       cycle on the extracted array).
    * - R14
      - The power run in the transistor view cannot start before the extraction of the drawn
        array, which puts CI's critical path past 30 minutes.

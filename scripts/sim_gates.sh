@@ -48,7 +48,7 @@ print(next(c["vdd"] for c in limits["corner"] if c["name"] == sys.argv[1]))' "$c
             status=1
         fi
         cpu=$(awk '$1 == "cpu_s" {print $2 + $3}' "$folder.time" 2>/dev/null || true)
-        steps=$(grep -h "Transient analysis time" "$folder"/spec/gates_$view/*/run.log 2>/dev/null || echo "no run.log")
+        steps=$(grep -h "Transient timepoints" "$folder"/spec/gates_$view/*/run.log 2>/dev/null || echo "no run.log")
         echo "$view: ${cpu:-unknown} s of CPU in all, $steps"
     done
     python3 -m ashkip_meas.views compare \

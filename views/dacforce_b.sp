@@ -15,13 +15,13 @@ vforce force_in 0 {vdd}
 set num_threads=1
 
 * chgtol stays at its default so that nothing is shared with setting A but the circuit.
-* Only the first two frames are run, because the 0.2 ns ceiling costs many times setting A's time.
+* Only the first four frames are run, because the 0.2 ns ceiling costs many times setting A's time.
 option sparse
 option reltol=1e-4
 option method=trap
 save v(inp_in) v(inn_in) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.trk) v(cmp_out)
 + v(xdut.xctrl.cycle_0) v(xdut.xctrl.cycle_1) v(xdut.xctrl.cycle_2) v(xdut.xctrl.cycle_3)
-tran 1n 21.3u 0 0.2n
+tran 1n 40.5u 0 0.2n
 rusage trantime tranpoints
 linearize
 let vdiff = v(inp_in) - v(inn_in)

@@ -87,9 +87,11 @@ otherwise.
 
 The co-simulated view leaves out the control's own timing and any fault of the kit cells'
 transistors. The first is for static timing after the OpenROAD flow, which is not built yet. The
-second is covered by `make sim-gates`, which runs both views on one stimulus with reset, FULL and
-DACFORCE moved, and found no difference in DOUT, EOC or CMP_OUT at tt or ss_cold (Control views
-and reference runs).
+second is for `make sim-gates`, which runs both views on one stimulus with reset, FULL and
+DACFORCE moved. It found no difference in DOUT, EOC or CMP_OUT at ss_cold, nor at tt before the
+array was drawn. On the extracted array at tt the transistor view lost a counter cycle, as it had
+once before, and the cause is not yet found, so the comparison does not count yet (Control views
+and reference runs, Lost cycle on the extracted array).
 
 ## Layout of the project
 

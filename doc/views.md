@@ -140,3 +140,24 @@ sampled input. The run took 381 s of CPU for 10.2 frames.
   took its 10 ns output delay, without the error.
 - Step-sweep runs after the gate netlist was rebuilt stopped at scripts/check_cosim.sh because
   the Icarus image was older than the netlist. They were repeated after `make ctrl`.
+
+## Lost cycle on the extracted array
+
+Two later transistor-view runs at tt with setting A, both on the extracted array, lost a count
+of the cycle counter, so the frame with the loss ran 13 cycles and their posts refused the
+records.
+
+| run | stimulus | where | counter |
+|---|---|---|---|
+| `dacforce_a` | the dacforce bench's nine frames | rising CLK edge at 34.05 us, cycle 6 of frame 3 | held at 5 |
+| `gates_transistor` | the eight frames above | rising CLK edge at 21.23 us, cycle 2 of frame 2 | held at 1 |
+
+Each time the counter kept its state through one rising edge and counted on from there. The same
+`gates` stimulus at tt on the schematic array, and at ss_cold on the extracted array, counted every
+cycle, and the co-simulated view cannot lose a cycle. The array is not connected to the counter,
+so only the step control of the whole circuit, or the comparator's decision reaching the control,
+differs between the runs at tt. Which of the simulator and the circuit is at fault has not been
+found. The comparison of the two views therefore does not yet count, and the case is listed in
+signoff/pending. Setting B had been run on the first two frames of the dacforce stimulus only,
+which hold no loss in either setting. A run of setting B on four frames was started but has not
+ended.
