@@ -57,6 +57,11 @@ runs of the schematic at tt unless a line says otherwise.
   13-cycle first frame, so the fault is not closed. The setting costs about four times the time
   points of the default. The measurement refuses any record whose frames are not exactly 12
   cycles long, so a result of a run with this fault can never be scored.
+- Later: the whole-converter benches in CI now run the co-simulated control, which cannot lose
+  a cycle. In the transistor view the fault came back at tt once the array was extracted: a
+  13-cycle frame in the dacforce stimulus and in the view-comparison stimulus, with chgtol
+  1e-16 (Control views and reference runs, Lost cycle on the extracted array). It is still
+  open, and listed in signoff/pending.
 
 ## Bench: input taken at the pins
 
