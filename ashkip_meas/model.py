@@ -1,0 +1,205 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from ashkip_meas import spectrum
+
+ROOT = Path(__file__).resolve().parents[1]
+BOLTZMANN = 1.380649e-23
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+PLATES = ["8", "7", "6", "5", "4", "3", "2", "1", "0", "l"]
+
+SINE_CONVERSIONS = 8192
+SINE_CYCLES = 81
+RAMP_PER_CODE = 16
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def kit_cells(texts):
+    """The kit's standard cells that the decks name, copied from its SPICE library."""
+    wanted = set()
+    for text in texts:
+        wanted.update(re.findall(r"sky130_fd_sc_hd__\w+", text))
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    lines = []
+    keep = False
+    for line in library.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            keep = fields[1] in wanted
+        if keep:
+            lines.append(line)
+        if fields and fields[0].lower() == ".ends":
+            keep = False
+    found = set(re.findall(r"^\.subckt (\S+)", "\n".join(lines), re.MULTILINE))
+    if found != wanted:
+        raise BenchError(f"kit cells not found: {sorted(wanted - found)}")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(work, name, source, includes, expected):
+    """Run one block deck at the corner and return its figures."""
+    body = Path(source).read_text().splitlines()
+    lines = [f"{name} at {os.environ.get('SIGNOFF_CORNER', '')}"]
+    lines += [f".include {path}" for path in includes]
+    lines += body[1:]
+    deck = work / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+
+    log = work / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lower().startswith(("error:", "fatal"))]
+    errors = [line for line in errors if "measure limited" not in line]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {log}: "
+                         + "; ".join(errors[:3]))
+
+    figures = {}
+    for key, value in FIGURE.findall(text):
+        try:
+            figures[key] = float(value)
+        except ValueError:
+            continue
+    missing = [key for key in expected if key not in figures or not math.isfinite(figures[key])]
+    if missing:
+        raise BenchError(f"{name}: no figure {', '.join(missing)}, see {log}")
+    return figures
+
+
+def block_parameters(work):
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    wireloads = ROOT / "spice/wireloads.spice"
+    core = ROOT / "spice/core.spice"
+    sources = {
+        "array_gain": ROOT / "model/array_gain.sp",
+        "core_steps": ROOT / "model/core_steps.sp",
+        "comp_offset": ROOT / "model/comp_offset.sp",
+        "comp_noise": ROOT / "benches/comp_noise.sp",
+        "comp_tran": ROOT / "benches/comp_tran.sp",
+    }
+    (work / "kit_cells.spice").write_text(
+        kit_cells([path.read_text() for path in sources.values()] + [core.read_text()]))
+
+    # the kit's compatibility mode, as in its own ngspice start-up file
+    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/spinit"
+    (work / ".spiceinit").write_text(init.read_text())
+
+    common = [header, netlist, "kit_cells.spice"]
+    array = run_deck(work, "array_gain", sources["array_gain"], common + [wireloads],
+                     [f"gain_b{half}{plate}" for half in "pn" for plate in PLATES] + ["top_capacitance_f"])
+    steps = run_deck(work, "core_steps", sources["core_steps"], common + [wireloads, core],
+                     ["tracking_time_constant_s", "tracking_residue", "settling_residue"])
+    offset = run_deck(work, "comp_offset", sources["comp_offset"], common, ["offset_v"])
+    noise = run_deck(work, "comp_noise", sources["comp_noise"], common, ["noise_mv_rms"])
+    timing = run_deck(work, "comp_tran", sources["comp_tran"], common, ["decision_ns", "wrong_decisions"])
+    if timing["wrong_decisions"] != 0:
+        raise BenchError(f"comp_tran: {timing['wrong_decisions']:g} wrong decisions at 0.1 LSB")
+
+    # weights in units of the mean unit, the sign of the N half turned
+    gain_p = [array[f"gain_bp{plate}"] for plate in PLATES]
+    gain_n = [-array[f"gain_bn{plate}"] for plate in PLATES]
+    if min(gain_p + gain_n) <= 0:
+        raise BenchError("array_gain: a bottom plate does not reach the top plate")
+    attenuation = (sum(gain_p) + sum(gain_n)) / 2
+
+    # both top plates sample kT/C, referred to the input
+    temperature = float(environment("SIGNOFF_TEMP")) + 273.15
+    ktc = math.sqrt(2 * BOLTZMANN * temperature / array["top_capacitance_f"]) / attenuation
+
+    parameters = {"reference_v": float(environment("SIGNOFF_VREFP")) - float(environment("SIGNOFF_VREFN"))}
+    for plate, gain in zip(PLATES, gain_p):
+        parameters[f"weight_p{plate}"] = 512 * gain / sum(gain_p)
+    for plate, gain in zip(PLATES, gain_n):
+        parameters[f"weight_n{plate}"] = 512 * gain / sum(gain_n)
+    parameters.update({
+        "attenuation": attenuation,
+        "tracking_time_constant_s": steps["tracking_time_constant_s"],
+        "ktc_noise_v_rms": ktc,
+        "settling_residue": steps["settling_residue"],
+        "comparator_offset_v": offset["offset_v"],
+        "comparator_noise_v_rms": noise["noise_mv_rms"] * 1e-3,
+        "comparator_decision_time_s": timing["decision_ns"] * 1e-9,
+    })
+    return parameters, steps
+
+
+def write_parameters(path, parameters):
+    lines = [f"# block runs at {os.environ.get('SIGNOFF_CORNER', '')}"]
+    lines += [f"{name} = {value:.9g}" for name, value in parameters.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_model(work, parameters_path, seed):
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    image = work / "tb_model.vvp"
+    compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "tb_model", "-o", str(image),
+                       str(ROOT / "model/tb_model.sv"), str(ROOT / "model/ashkip_model.sv"),
+                       str(ROOT / "rtl/ashkip_ctrl.sv"), str(cells / "primitives.v"), str(cells / "sky130_fd_sc_hd.v")]
+    result = subprocess.run(compile_command, cwd=work, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed: " + result.stderr[-2000:])
+
+    command = ["vvp", "-n", str(image), f"+params={parameters_path}", f"+seed={seed}",
+               f"+sine_conversions={SINE_CONVERSIONS}", f"+sine_cycles={SINE_CYCLES}",
+               f"+ramp_per_code={RAMP_PER_CODE}"]
+    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    (work / "tb_model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "tb_model: records complete" not in result.stdout:
+        raise BenchError("model run failed, see tb_model.log: " + (result.stdout + result.stderr)[-1000:])
+    return dict((key, float(value)) for key, value in FIGURE.findall(result.stdout))
+
+
+def main():
+    work = Path(environment("SIGNOFF_DIR"))
+    seed_text = os.environ.get("SIGNOFF_SEED", "")
+    seed = int(seed_text) if seed_text else 1
+
+    parameters, steps = block_parameters(work)
+    parameters_path = work / "model.params"
+    write_parameters(parameters_path, parameters)
+    for line in parameters_path.read_text().splitlines()[1:]:
+        print("parameter " + line.replace(" = ", ": "))
+    print(f"note: the sampled residue of tracking read {steps['tracking_residue']:.3g} of the step in the block run")
+    print("note: the comparator noise is an estimate from .noise, since ngspice has no periodic noise analysis")
+
+    run = run_model(work, parameters_path, seed)
+    codes, windowed = spectrum.read_codes(work / "sine_codes.txt", SINE_CONVERSIONS)
+    if not 0.4 < windowed.mean() < 0.6:
+        raise BenchError(f"the sine record holds {windowed.mean():.0%} windowed conversions, not half")
+    sine = spectrum.sine_figures(codes, SINE_CYCLES)
+    ramp_codes, _ = spectrum.read_codes(work / "ramp_codes.txt", (1024 + 4) * RAMP_PER_CODE)
+    ramp = spectrum.histogram_linearity(ramp_codes)
+
+    print(f"sine_frequency_hz = {run['sine_frequency_hz']:.2f}")
+    print(f"late_decisions = {run['late_decisions']:.0f}")
+    print(f"sndr_db = {sine['sndr_db']:.2f}")
+    print(f"sfdr_db = {sine['sfdr_db']:.2f}")
+    print(f"enob_bits = {sine['enob_bits']:.3f}")
+    print(f"ramp_dnl_lsb = {ramp['dnl_lsb']:.3f}")
+    print(f"ramp_inl_lsb = {ramp['inl_lsb']:.3f}")
+    print(f"ramp_missing_codes = {ramp['missing_codes']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
