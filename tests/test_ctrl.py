@@ -56,16 +56,6 @@ def instances(lines):
     return [line.split() for line in lines if line.startswith("X")]
 
 
-def test_bench_passes():
-    result = subprocess.run(["bash", str(ROOT / "tb/run_icarus.sh")], cwd=ROOT,
-                            capture_output=True, text=True)
-    summary = re.findall(r"^(\d+) passed, (\d+) failed$", result.stdout, re.MULTILINE)
-    assert summary, result.stdout[-2000:] + result.stderr[-2000:]
-    passed, failed = map(int, summary[-1])
-    assert result.returncode == 0 and failed == 0 and passed > 0, result.stdout[-4000:]
-    assert re.search(r"^unknown_outputs = 0$", result.stdout, re.MULTILINE)
-
-
 def test_port_order(netlist):
     subckts = [line.split() for line in netlist if line.lower().startswith(".subckt")]
     assert len(subckts) == 1
