@@ -48,6 +48,17 @@ build/stim/dacforce.spice: ashkip_meas/stimulus.py
 sim: all
 	signoff sim signoff/ashkip.toml dc --corner tt
 
+# the real-number model at the corner of the SNDR row, the logic bench and the OpenROAD flow
+.PHONY: model logic flow
+model: all
+	signoff sim signoff/ashkip.toml model --corner ss_cold
+
+logic:
+	signoff sim signoff/ashkip.toml logic --corner tt
+
+flow:
+	signoff sim signoff/ashkip.toml flow --corner tt
+
 .PHONY: sim-gates step-sweep
 
 # both views of the control at tt and ss_cold, compared cycle by cycle; hours of CPU
