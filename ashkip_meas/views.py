@@ -320,7 +320,7 @@ def command_counter(args):
 
 def command_compare(args):
     vdd = float(args.vdd)
-    frames = len(gates_frames())
+    frames = args.frames or len(gates_frames())
     tables = []
     for path in (args.first, args.second):
         time, vectors = load(path, GATES_NAMES)
@@ -421,6 +421,7 @@ def main(argv=None):
     command.add_argument("first")
     command.add_argument("second")
     command.add_argument("--vdd", required=True)
+    command.add_argument("--frames", type=int, help="compare only the first frames (default: all eight)")
     command.set_defaults(run=command_compare)
 
     command = commands.add_parser("r5", help="carry flips with and without a far code forced first")

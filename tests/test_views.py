@@ -171,6 +171,18 @@ def test_compare_main(tmp_path, capsys):
     assert views.main(["compare", str(tmp_path / "a.txt"), str(tmp_path / "c.txt"), "--vdd", "1.8"]) == 1
 
 
+def test_compare_main_first_frames_only(tmp_path, capsys):
+    time, first = gates_pins()
+    _, second = gates_pins(flip=70)
+    write(tmp_path / "a.txt", time, [first[name] for name in views.GATES_NAMES])
+    write(tmp_path / "b.txt", time, [second[name] for name in views.GATES_NAMES])
+    args = ["compare", str(tmp_path / "a.txt"), str(tmp_path / "b.txt"), "--vdd", "1.8"]
+    assert views.main(args + ["--frames", "3"]) == 0
+    assert "readings 38" in capsys.readouterr().out
+    assert views.main(args) == 1
+    assert "frame 5 cycle 10: dout" in capsys.readouterr().out
+
+
 # forced decisions
 
 def forced_table(frames, late=False):

@@ -1,0 +1,30 @@
+ashkip dacforce, control as kit transistors, setting C: setting A with a 1 ns step ceiling
+.include ../spice/ashkip.spice
+.include ../spice/core.spice
+.include ../spice/wireloads.spice
+.include ../build/ctrl/ashkip_ctrl.spice
+.include ../benches/converter.spice
+
+* code bits and input halves, written by ashkip_meas.stimulus
+.include ../build/stim/dacforce.spice
+
+vfull full_in 0 0
+vforce force_in 0 {vdd}
+
+.control
+set num_threads=1
+option klu
+option reltol=1e-3 chgtol=1e-16
+option method=gear
+save v(inp_in) v(inn_in) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.trk) v(cmp_out)
++ v(xdut.xctrl.cycle_0) v(xdut.xctrl.cycle_1) v(xdut.xctrl.cycle_2) v(xdut.xctrl.cycle_3)
+tran 2n 79u 0 1n
+rusage trantime tranpoints
+linearize
+let vdiff = v(inp_in) - v(inn_in)
+let topdiff = v(xdut.xcore.topn) - v(xdut.xcore.topp)
+wrdata dacforce.txt vdiff topdiff v(xdut.trk) v(cmp_out)
+wrdata counter.txt v(xdut.trk) v(xdut.xctrl.cycle_0) v(xdut.xctrl.cycle_1) v(xdut.xctrl.cycle_2)
++ v(xdut.xctrl.cycle_3)
+.endc
+.end
