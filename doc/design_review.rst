@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification, its locked
 rows and the plan. Each finding below was worked as a concrete case, and the plan was changed to
-fix it. The last column names the test or run that covers the finding and says whether that run
-exists in the project now or is still to come.
+fix it. The last column names the test or run that covers the finding.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +21,7 @@ exists in the project now or is still to come.
      - blocks dnl_carries
      - A 4 x 4 um unit (about 34.5 fF, 0.70 % on the older figure, 17.7 pF a half). Every unit is a
        separate instance in ``cdac_half``.
-     - Now: the ``dnl`` bench over its 20 fixed-seed samples in ``signoff run``, on the extracted
+     - The ``dnl`` bench over its 20 fixed-seed samples in ``signoff run``, on the extracted
        array. The one-off ``dnl`` run with the unit mismatch raised to the older figure (Review
        runs, R1) gave a worst carry DNL of 0.544 LSB over its 20 samples, on the schematic.
    * - R2
@@ -42,7 +41,7 @@ exists in the project now or is still to come.
      - a bench can't measure
      - The ``dnl`` bench takes every threshold from V(TOPN) - V(TOPP), which is linear in the input
        and free of the comparator offset.
-     - Now: the ``dnl`` bench, which stops without a figure unless it finds all twelve thresholds in
+     - The ``dnl`` bench, which stops without a figure unless it finds all twelve thresholds in
        a sample. The one-off run with a copy of the comparator unbalanced by 10 mV (Review runs,
        R3) found all twelve thresholds in each of its 20 samples, worst carry DNL 0.090 LSB.
    * - R4
@@ -50,14 +49,14 @@ exists in the project now or is still to come.
      - blocks dc_codes
      - DOUT takes bit 0 (w0 when windowed) from the live decision, and the next base comes from
        that value.
-     - Now: the Icarus testbench of the control against codes computed apart from the RTL, and the
-       ``dc`` bench at tt.
+     - The ``logic`` bench, the control's RTL around the real-number model against codes computed
+       apart from the RTL, in ``signoff run``, and the ``dc`` bench at every corner.
    * - R5
      - A forced code far from the sampled input drives a top plate below ground, and at ff_hot the
        off switches leak enough to move later flip points.
      - blocks dac_force at ff_hot
      - The forced codes of one frame stay within 450 codes of the sampled input.
-     - Now: the ``dacforce`` bench at every corner, whose frames obey the rule (checked by a unit
+     - The ``dacforce`` bench at every corner, whose frames obey the rule (checked by a unit
        test of the stimulus). The one-off ff_hot run that forces code 128 first at the flip of
        768 moved that flip by 13 to 14 LSB, against 0.05 LSB in the bench's order (Control views
        and reference runs, Far forced code at ff_hot).
@@ -66,7 +65,7 @@ exists in the project now or is still to come.
        the bottom plates still track.
      - blocks conversion
      - The bottom switches open a delay cell after ``top_reset``, on the same falling edge.
-     - Now: the step beyond the window in the ``conv`` bench, and ``make step-sweep``, an 800 LSB
+     - The step beyond the window in the ``conv`` bench, and ``make step-sweep``, an 800 LSB
        step in each of the 12 cycles of a frame at tt and ff_hot, both directions, every code
        within 1 LSB (Control views and reference runs, Input step across the frame).
    * - R7
@@ -74,19 +73,20 @@ exists in the project now or is still to come.
        units, moving the thresholds by up to 1 LSB at code 1018.
      - costs dc_codes margin
      - CL of both halves samples its input and goes to its reference afterwards.
-     - Now: the ``dc`` bench at code 1018 at every corner.
+     - The ``dc`` bench at code 1018 at every corner.
    * - R8
      - A CMP_OUT one cycle late still shows differing decisions across three adjacent codes.
      - a bench can't show what a tester reads
      - Codes on the other side of the input are forced between the codes under test, so the
        expected CMP_OUT pattern alternates.
-     - Now: the decision check of the ``dacforce`` bench (``decision_errors``). To come: the planted
-       logic fault that delays CMP_OUT by one cycle.
+     - The decision check of the ``dacforce`` bench (``decision_errors``) at every corner, and the
+       planted logic fault ``cmp_out_late`` (CMP_OUT one cycle late), which the ``logic`` bench
+       catches in ``signoff run``.
    * - R9
      - The comparator energy ratio reaches about 0.6 only if cmp_clk also stays low while tracking.
      - minor
      - cmp_clk is gated low in cycles 0 and 1 and in standby.
-     - Now: ``comp_energy_ratio`` of the ``power`` bench at tt.
+     - ``comp_energy_ratio`` of the ``power`` bench at tt.
    * - R10
      - Found in simulation, not in the plan review. The SAR register is clocked through its
        standby clock gate while the counter was clocked by CLK, so the counter's new state reached
@@ -95,8 +95,11 @@ exists in the project now or is still to come.
      - blocks conversion
      - Every other register is clocked through an ungated twin of the same clock gate, so both
        clock trees carry the same insertion delay.
-     - Now: the ``dc`` and ``conv`` benches at tt. To come: hold slack of the control through the
-       OpenROAD flow at the slow and fast corners.
+     - The ``dc`` and ``conv`` benches at every corner, and the hold slack of the ``flow`` bench at
+       the slow and fast corners with a 5 % derate. After routing the two clock trees are alike
+       (a clkbuf_16 root and two leaves behind each dlclkp_4), and the worst hold from the
+       counter and mode registers into the SAR register is +0.33 ns at the fast corner with no
+       hold buffer added.
    * - R11
      - Found in simulation. With the control as kit transistors a whole-converter frame costs
        about 360 s of CPU at tt, because the kit flip-flops need chgtol 1e-16. The CI run took
@@ -112,7 +115,7 @@ exists in the project now or is still to come.
        dac_force was never measured.
      - blocks dac_force
      - The ``dacforce`` bench runs the co-simulated view.
-     - Now: ``dac_force`` through ``signoff sim`` at tt, ss_cold and ff_hot and in ``signoff run``
+     - ``dac_force`` through ``signoff sim`` at tt, ss_cold and ff_hot and in ``signoff run``
        at every corner.
    * - R13
      - The co-simulated view cannot lose a cycle, so a transistor-level fault of the kit cells

@@ -24,6 +24,9 @@ set digital_inputs [get_ports {rst_n full dacforce dac_code[*]}]
 set_input_delay {*}$outside -max [expr {$period / 4}] $digital_inputs
 set_input_delay {*}$outside -min 0.3 $digital_inputs
 
+# A tester moves DAC_CODE in the low half of the cycle before the edge that loads it.
+set_input_delay {*}$outside -max [expr {$period * 3 / 4}] [get_ports {dac_code[*]}]
+
 set digital_outputs [get_ports {dout[*] eoc win cmp_out}]
 set_output_delay {*}$outside -max [expr {$period / 4}] $digital_outputs
 set_output_delay {*}$outside -min 0 $digital_outputs

@@ -20,27 +20,40 @@ window saturates at its edge, so the window holds for full-scale sines below abo
 ## Results
 
 The figures below come from `signoff run signoff/ashkip.toml`, run by `.ci/run` on a clean clone
-of this revision. The capacitor array `cdac_half` is drawn and its extracted netlist is
-simulated. Every other block is the schematic: xschem leaf cells, hand-written SPICE above them
-and estimated wire loads for the routes outside the array. The whole-converter benches `conv`,
-`dc` and `dacforce` run the control co-simulated, and `power` runs it as kit transistors (see
-Control views below).
+of this revision, which ends in SIGNOFF PASS. The capacitor array `cdac_half` is drawn and its
+extracted netlist is simulated. Every other block is the schematic: xschem leaf cells,
+hand-written SPICE above them and estimated wire loads for the routes outside the array. The
+whole-converter benches `conv`, `dc`, `dacforce` and `model_dc` run the control co-simulated,
+and `power` runs it as kit transistors (see Control views below). The rows marked model come from
+the real-number model, whose parameters the `model` bench takes from transistor runs of the
+blocks at the same corner, the extracted array included.
 
-| row | figure | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| conversion, conversion_tt | worst code error, sine near the window limit, a step beyond the window and back | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | `conv` |
-| dc_codes | worst code error, codes 5, 301, 722 and 1018, full and windowed, and FULL high | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | `dc` |
-| dac_force | worst flip-point error at the major carries, common offset removed | at most 1 LSB | 0.056 LSB | 0.061 LSB | 0.053 LSB | `dacforce` |
-| dnl_carries | worst DNL at the four major carries, 20 fixed-seed mismatch samples | at most 0.8 LSB | 0.119 LSB | | | `dnl` |
-| comp_noise | comparator input-referred noise, .noise estimate | at most 0.8 mV rms | 0.254 mV | 0.188 mV | 0.343 mV | `comp_noise` |
-| power | total power at 104 kS/s, reference charge included | at most 20 uW | 8.20 uW | | | `power` |
-| comp_energy | comparator energy of a windowed conversion over a full one | at most 0.70 | 0.568 | | | `power` |
+| row | figure | limit | tt | ss_cold | ff_hot | from | bench |
+|---|---|---|---|---|---|---|---|
+| sndr | SNDR, -0.5 dBFS sine at 1028.3 Hz, 8192 conversions with reduced switching | at least 56 dB | 61.10 dB | 61.26 dB | 60.82 dB | model | `model` |
+| sfdr (stretch) | SFDR of the same record | at least 70 dB | 84.55 dB | 83.53 dB | 84.95 dB | model | `model` |
+| enob_hot (stretch) | ENOB of the same record at 125 C | at least 9.3 bit | 9.828 bit | 9.833 bit | 9.811 bit | model | `model` |
+| conversion, conversion_tt | worst code error, sine near the window limit, a step beyond the window and back | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | transistors | `conv` |
+| dc_codes | worst code error, codes 5, 301, 722 and 1018, full and windowed, and FULL high | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | transistors | `dc` |
+| dac_force | worst flip-point error at the major carries, common offset removed | at most 1 LSB | 0.056 LSB | 0.061 LSB | 0.053 LSB | transistors | `dacforce` |
+| dnl_carries | worst DNL at the four major carries, 20 fixed-seed mismatch samples | at most 0.8 LSB | 0.119 LSB | | | transistors | `dnl` |
+| comp_noise | comparator input-referred noise, .noise estimate | at most 0.8 mV rms | 0.254 mV | 0.188 mV | 0.343 mV | transistors | `comp_noise` |
+| power | total power at 104 kS/s, reference charge included | at most 20 uW | 8.20 uW | | | transistors | `power` |
+| comp_energy | comparator energy of a windowed conversion over a full one | at most 0.70 | 0.568 | | | transistors | `power` |
+| model_match | worst code difference between the model and the transistors on the `dc` inputs | at most 1 LSB | 0 LSB | 0 LSB | 1 LSB | both | `model_dc` |
+| logic_bench, logic_compared | failed comparisons of the logic bench, and conversions compared | 0, at least 1000 | 0, 2723 | | | RTL and model | `logic` |
+| logic_reset | outputs unknown after reset, gate netlist | 0 | 0 | | | gates | `logic` |
+| flow_routed | routing violations of the control | 0 | 0 | | | OpenROAD | `flow` |
+| flow_setup, flow_hold | worst slack after routing, slow and fast corners, 5 % derate | at least 0 ns | 47.83 ns, 0.289 ns | | | OpenROAD | `flow` |
 
 The rows at tt alone are stated at typical by the specification, and the mismatch samples of
-dnl_carries run at tt. The `dacforce` bench saw no CMP_OUT decision other than the expected one
-in any of its three runs. The 1 LSB errors of `conv` at tt and ss_cold are inputs within
-0.1 LSB of a code transition. At ff_hot, though, mid-code inputs of `dc` and `conv` read 1 LSB
-off in both modes, so an error near 0.5 LSB is left there, and its cause is not yet known.
+dnl_carries run at tt. The rows of the logic and the flow have no analog corner, so signoff
+prints them at tt. ENOB at 125 C is taken at each corner's process and supply. The `dacforce`
+bench saw no CMP_OUT decision other than the expected one in any of its three runs. The 1 LSB
+errors of `conv` at tt and ss_cold are inputs within 0.1 LSB of a code transition. At ff_hot,
+though, mid-code inputs of `dc` and `conv` read 1 LSB off in both modes and in both directions,
+so an error above 0.5 LSB is left there, and its cause is not yet known. The model has no such
+error, which is why model_match reads 1 LSB at ff_hot.
 
 Of the 8.20 uW, the references take 5.78 uW, the control and switch drivers on VDDD 2.09 uW and
 the comparator on VDDA 0.33 uW. The reference share is over its budget of 5 uW (Ashkip
@@ -49,17 +62,23 @@ capacitance to VSS than was estimated (Capacitor array layout, Extracted capacit
 
 The array's own sign-off, `signoff run signoff/cdac_half.toml`, ends in SIGNOFF PASS: DRC clean
 in Magic and in the kit's KLayout deck, LVS matched, and each bit's extracted capacitance within
-0.0028 unit of its binary weight at every corner (project limit 0.1 unit). Its planted fault, a
-missing top-plate strap, is caught by LVS. The comparator's planted fault, an input pair drawn at
-a tenth of its width, is caught by comp_noise at ff_hot (1.03 mV).
+0.0028 unit of its binary weight at every corner (project limit 0.1 unit).
+
+| planted fault | slip | caught by |
+|---|---|---|
+| `comparator_pair_narrow` | comparator input pair drawn at a tenth of its width | comp_noise, 1.03 mV at ff_hot |
+| `dac_switch_pmos_long` | VREFP switch of `dac_switch` drawn 15 um long instead of 0.15 um | sndr, 20.1 dB at ss_cold (model) |
+| `cmp_out_late` | CMP_OUT registered one cycle late | logic_bench |
+| `cdac_row_strap_missing` | a top-plate strap of the array left off | LVS of `cdac_half` |
 
 The comparator bench `comp_tran` gives a decision time at 0.1 LSB overdrive of 7.55 ns at tt,
-9.71 ns at ss_cold and 6.06 ns at ff_hot, with no wrong decision (`signoff sim`, schematic). No
-locked row uses it, so `signoff run` does not run it.
+9.71 ns at ss_cold and 6.06 ns at ff_hot, with no wrong decision. It is not a row of its own,
+and the `model` bench runs it for the model's decision time. The control synthesises to 246
+kit cells, and the flow adds 53 repair and port buffers and 16 clock buffers, 317 cells in all.
+The datasheet (doc/datasheet.md) gives every figure with its conditions.
 
-Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
-The SNDR row and the stretch rows need the real-number model, which is not built. The control has
-not yet been through the OpenROAD flow, and its logic bench and reset test are not built.
+Every row of the specification is met. signoff/pending lists what is still open: the lost
+counter cycle of the transistor view (Control views below).
 
 ## Further records
 
@@ -86,7 +105,7 @@ each run that its Icarus image exists and is newer than the gate netlist, and st
 otherwise.
 
 The co-simulated view leaves out the control's own timing and any fault of the kit cells'
-transistors. The first is for static timing after the OpenROAD flow, which is not built yet. The
+transistors. The first is for static timing after the OpenROAD flow (the `flow` bench). The
 second is for `make sim-gates`, which runs both views on one stimulus with reset, FULL and
 DACFORCE moved. It found no difference in DOUT, EOC or CMP_OUT at ss_cold, nor at tt before the
 array was drawn. On the extracted array at tt the transistor view lost a counter cycle, as it had
@@ -103,9 +122,11 @@ and reference runs, Lost cycle on the extracted array).
 | `spice/` | hand-written upper levels: `ashkip_core`, `ashkip`, `wireloads`, and the co-simulated control view |
 | `rtl/ashkip_ctrl.sv` | the control, synthesised by Yosys to sky130_fd_sc_hd |
 | `sim/` | the wrapper that gives the gate netlist one input and one output vector for d_cosim |
-| `tb/` | Icarus testbench of the control against a behavioural comparator |
+| `model/` | real-number model of the analog core, its testbenches and the block decks that set its parameters |
+| `tb/` | logic bench of the control around the model, and the reset test of the gate netlist |
+| `flow/` | OpenROAD flow configuration and timing constraints of the control |
 | `benches/` | ngspice decks of the sign-off benches |
-| `ashkip_meas/` | measurement package (codes, expected codes, DNL, flip points, power) |
+| `ashkip_meas/` | measurement package (codes, expected codes, DNL, flip points, power, spectra and histograms, the model and flow benches) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/`, `review/`, `views/` | configurations and decks run outside CI: the crossings, the review runs, and the view comparison with the step sweep |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
@@ -118,6 +139,9 @@ and reference runs, Lost cycle on the extracted array).
     make crossings  # the shortest benches at the crossings of the operating range, outside CI
     make sim-gates  # both views of the control at tt and ss_cold, compared cycle by cycle (hours)
     make step-sweep # an 800 LSB input step in each cycle of a frame at tt and ff_hot
+    make model      # the real-number model at ss_cold, parameterised from block runs
+    make logic      # the logic bench and the reset test in Icarus
+    make flow       # the control through the OpenROAD flow, with its slack at slow and fast corners
 
 `make` alone netlists the leaf cells into build/xschem, synthesises the control into build/ctrl
 and builds its Icarus image there, writes the dacforce stimulus into build/stim and draws the
@@ -126,8 +150,8 @@ array into build/layout. Nothing under build/ is committed.
 ## Tools
 
 The project needs ngspice 45 with XSPICE and Icarus co-simulation (d_cosim, ivlng), xschem,
-Yosys with read_slang, Icarus Verilog 13, Magic, Netgen, KLayout, Python 3 with numpy, scipy,
-pytest and matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command.
+Yosys with read_slang, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy, pytest and matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command.
 `signoff run` judges every bench at every corner against the specification's locked rows, and
 only SIGNOFF PASS on its last line is signed off. `.ci/run` installs the Python packages, checks
 that the tools are there and runs `make test`.

@@ -1,0 +1,251 @@
+# Ashkip datasheet
+
+Ashkip is a 10-bit, 104 kS/s, fully differential successive-approximation ADC for slow sensor
+channels on SKY130 (sky130A). It runs from a single 1.62 to 1.98 V supply over -40 to 125 C, with
+a 1.248 MHz clock and a 1.5 V differential reference, which give a full scale of 3.0 Vpp
+differential and an LSB of 2.93 mV.
+
+The converter saves comparator energy by reduced switching. Conversions alternate between two
+modes. A full conversion resolves all ten bits. The windowed conversion that follows takes a base
+code, the previous result less 32 clamped to 0 to 960, and resolves only a 6-bit window above it.
+During the four bit cycles that it skips, the comparator clock and the SAR register clock are
+gated. An input outside the window saturates at the window's edge, so a windowed result is exact
+only while the input moves less than 32 LSB between samples. A full-scale sine meets this below
+fs/(32 pi), about 1.03 kHz.
+
+The analog core is two binary arrays of 512 MIM units (one for each input), transmission-gate
+sampling switches on the bottom plates, a top-plate reset to VCM, bottom-plate switches to VREFP
+and VREFN, and a StrongARM comparator with an SR latch. The control is synthesised to
+sky130_fd_sc_hd cells.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDDA | supply | comparator and its clock buffer |
+| VDDD | supply | control logic and switch drivers |
+| VSS | ground | common ground |
+| VREFP, VREFN | reference | 1.5 V and 0 V, charge the array bottom plates |
+| VCM | reference | 0.75 V, resets the top plates |
+| VINP, VINN | analog input | 3.0 Vpp differential full scale around VCM |
+| CLK | input | 1.248 MHz conversion clock, 12 cycles a conversion |
+| RST_N | input | reset, active low; the first conversion after it is full |
+| FULL | input | high forces a full conversion on every sample |
+| DACFORCE | input | high selects the DAC-force test mode |
+| DAC_CODE[9:0] | input | code forced in the DAC-force test mode |
+| DOUT[9:0] | output | conversion result, straight binary |
+| EOC | output | high for one cycle when DOUT is new |
+| WIN | output | high when DOUT came from a windowed conversion |
+| CMP_OUT | output | comparator decision of the previous bit cycle |
+
+Every input and output is a CMOS level on VDDD. VDDA and VDDD are separate pins so that the
+comparator's energy can be measured alone, and they are normally tied to the same supply.
+
+RST_N clears every register asynchronously, but it must be released in step with CLK, because
+the control has no reset synchroniser. The timing of the control assumes that RST_N, FULL,
+DACFORCE and DAC_CODE come from registers on the same CLK, and that RST_N, FULL and DACFORCE
+change between 0.3 ns and 200 ns after a rising edge and DAC_CODE between 0.3 ns and 600 ns after
+it. A reset released from an unrelated clock domain needs a two-stage
+synchroniser on the chip side.
+
+## Conversion timing
+
+A conversion frame is 12 cycles of CLK, numbered 0 to 11. The input is tracked in cycles 0 and 1
+and sampled at the falling CLK edge in cycle 1. Each bit cycle applies its trial code in the high
+half of CLK and evaluates the comparator in the low half, and the decision is registered at the
+next rising edge.
+
+| cycles | full conversion | windowed conversion |
+|---|---|---|
+| 0 to 1 | track | track, base computed |
+| 2 to 5 | bits 9 to 6 | standby, comparator and SAR clocks gated |
+| 6 to 11 | bits 5 to 0 | window bits 5 to 0 |
+
+```
+cycle      |  0  |  1  |  2  |  3  | ... | 10  | 11  |  0  |
+CLK        |‾‾|__|‾‾|__|‾‾|__|‾‾|__|     |‾‾|__|‾‾|__|‾‾|__|
+track      ‾‾‾‾‾‾‾‾‾‾‾|____________________________________|‾‾‾
+                      ^ sample
+cmp_clk    ___________ ___|‾|__|‾|_       __|‾|__|‾|________
+EOC        ____________________________________________|‾‾‾‾‾|
+DOUT, WIN  =========== previous result ================X new
+```
+
+DOUT, EOC and WIN change at the rising CLK edge that starts the next frame, so a result is read
+on the rising edge at the end of the cycle in which EOC is high. In a windowed frame cmp_clk has
+six pulses (cycles 6 to 11) instead of ten. Conversions alternate full and windowed. The first
+conversion after reset, every conversion while FULL is high and the first after FULL or DACFORCE
+falls are full. FULL and DACFORCE are sampled at the rising edge that starts cycle 0.
+
+| parameter | value |
+|---|---|
+| CLK frequency | 1.248 MHz (801.3 ns a cycle) |
+| conversion rate | 104 kS/s (12 cycles) |
+| latency | 10.5 cycles (8.4 us) from the sampling edge to the edge that loads DOUT |
+| tracking time | 1.2 us (cycle 0 rising edge to cycle 1 falling edge) |
+| source impedance of the benches | 1 kOhm on each input |
+
+## Electrical characteristics
+
+Conditions are VDDA = VDDD = 1.62 to 1.98 V, -40 to 125 C, VREFP = 1.5 V, VREFN = 0 V,
+VCM = 0.75 V, CLK at 1.248 MHz and a 1 kOhm source on each input. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V,
+125 C, low resistance and capacitance). Min and max are the least and greatest over the three
+corners, and typ is tt. Every figure comes from `signoff run signoff/ashkip.toml` through
+`.ci/run` unless the run column says otherwise. The array is the extracted layout in every run,
+and the other blocks are schematics. Model figures come from the real-number model, whose
+parameters the same run took from the blocks at that corner.
+
+| parameter | conditions | min | typ | max | limit | from | run |
+|---|---|---|---|---|---|---|---|
+| resolution | | | 10 bit | | | | |
+| conversion rate | 12 CLK cycles a conversion | | 104 kS/s | | | | |
+| SNDR | -0.5 dBFS, 1028.3 Hz, reduced switching | 60.82 dB (ff_hot) | 61.10 dB | 61.26 dB (ss_cold) | at least 56 dB at ss_cold | model | `model` |
+| SFDR | same record | 83.53 dB (ss_cold) | 84.55 dB | 84.95 dB (ff_hot) | at least 70 dB (stretch) | model | `model` |
+| ENOB | same record | 9.811 bit (ff_hot) | 9.857 bit | 9.883 bit (ss_cold) | | model | `model` |
+| ENOB at 125 C | same record, each corner's process and supply | 9.811 bit (ff_hot) | 9.828 bit | 9.833 bit (ss_cold) | at least 9.3 bit (stretch) | model | `model` |
+| DNL, code histogram | ramp, 16 conversions a code, every code | | 0.25 LSB | 0.31 LSB (ff_hot) | | model | `model` |
+| INL, code histogram | same ramp, end points | | 0.23 LSB | 0.31 LSB (ff_hot) | | model | `model` |
+| missing codes | same ramp | | 0 | 0 | | model | `model` |
+| DC code error | codes 5, 301, 722 and 1018, full and windowed | 0 LSB (tt) | 0 LSB | 1 LSB (ff_hot) | at most 2 LSB | transistors | `dc` |
+| conversion code error | sine near the window limit, step beyond the window and back | 1 LSB | 1 LSB | 1 LSB | at most 2 LSB | transistors | `conv` |
+| DNL at the major carries | 20 fixed-seed mismatch samples, untrimmed | | | 0.119 LSB (tt) | at most 0.8 LSB | transistors | `dnl` |
+| DAC-force flip error | carries 128, 256, 512, 768, common offset removed | 0.053 LSB (ff_hot) | 0.056 LSB | 0.061 LSB (ss_cold) | at most 1 LSB | transistors | `dacforce` |
+| comparator input-referred noise | .noise estimate at the evaluation operating point | 0.188 mV (ss_cold) | 0.254 mV | 0.343 mV (ff_hot) | at most 0.8 mV rms | transistors | `comp_noise` |
+| comparator decision time | 0.1 LSB overdrive | 6.06 ns (ff_hot) | 7.55 ns | 9.71 ns (ss_cold) | | transistors | `comp_tran` in `model` |
+| total power | 104 kS/s, reference charge included | | 8.20 uW | | at most 20 uW | transistors | `power` |
+| comparator energy ratio | windowed over full conversion | | 0.568 | | at most 0.70 | transistors | `power` |
+| model against transistors | worst code difference on the `dc` inputs | 0 LSB (tt) | 0 LSB | 1 LSB (ff_hot) | at most 1 LSB | both | `model_dc` |
+
+The DC code errors of 1 LSB at ff_hot are mid-code inputs that read one code off, in both
+directions, and their cause is not yet known. The model does not show them.
+
+## Power
+
+Power is measured at tt over the full and the windowed frame that follow reset, in the
+transistor view of the control (`power`).
+
+| supply | power | contents |
+|---|---|---|
+| VREFP, VREFN | 5.78 uW | charge of the array bottom plates and their wiring |
+| VDDD | 2.09 uW | control logic and switch drivers |
+| VDDA | 0.33 uW | comparator and its clock buffer |
+| total | 8.20 uW | |
+
+A windowed conversion takes 0.568 of a full conversion's comparator energy, because the
+comparator clock is gated in the four skipped cycles.
+
+## Control timing
+
+The control goes through the kit's stock OpenROAD flow (`flow`) and is timed after routing at
+the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate.
+The kit has no Liberty at 1.62 V, 1.98 V or 125 C, and the block times worse cold than at 100 C
+at both corners.
+
+| figure | value |
+|---|---|
+| routing violations | 0 |
+| worst setup slack | 47.83 ns |
+| worst hold slack | 0.289 ns |
+| cells after synthesis | 246 |
+| cells after the flow | 317 (53 repair and port buffers and 16 clock buffers added) |
+
+## DAC-force test mode
+
+With DACFORCE high the SAR register is loaded from DAC_CODE at the rising edge that starts every
+bit cycle, the comparator decides against that code in the low half, and CMP_OUT shows the
+decision from the rising edge that ends the cycle. Sampling goes on as in a full conversion, so a
+frame samples the input once and then holds ten forced codes against it, in cycles 2 to 11.
+DOUT and EOC do not change in a forced frame.
+
+With code c forced, the decision is 1 when VINP - VINN >= (c - 512) LSB plus the comparator's
+offset. The input at which CMP_OUT flips is therefore the DAC transition of code c plus an offset
+that is common to every code, and a tester can measure the array's major carries without a code
+histogram.
+
+| code forced in cycle k (k = 2 to 11) | |
+|---|---|
+| DAC_CODE set | in the low half of cycle k - 1 |
+| DAC_CODE loaded | at the rising edge that starts cycle k |
+| comparator decides | in the low half of cycle k |
+| CMP_OUT valid | through cycle k + 1 (cycle 0 of the next frame for k = 11) |
+
+### Test procedure
+
+1. Raise DACFORCE before the rising edge that starts cycle 0. The frame that starts at that edge
+   is a forced frame.
+2. Change DAC_CODE in the low half of each cycle, half a cycle before the rising edge that loads
+   it, and hold the input steady from cycle 0 until the sampling edge in cycle 1.
+3. For each carry code under test (128, 256, 512 and 768), convert two or more inputs that
+   bracket the expected flip, (c - 512) LSB, for example 2 LSB below and 2 LSB above it. In each
+   frame force the carry code in every other bit cycle, and in the cycles between force a code 8
+   LSB on the other side of the input. The expected decisions then alternate from cycle to cycle,
+   so a CMP_OUT that comes one cycle late reads inverted and fails the test at once.
+4. Read CMP_OUT one cycle after each forced code and compare it with the expected decision. Find
+   each carry's flip point as the input at which the decision on the carry code changes, by
+   stepping the input between frames or by a binary search over frames.
+5. Subtract (c - 512) LSB from each flip point, and remove the mean of the four differences,
+   which is the comparator's offset. What remains is each carry's flip error.
+6. Lower DACFORCE. The next conversion is full, and normal alternation resumes after it.
+
+The forced codes of one frame must lie within about 450 codes of the sampled input. Further away
+a top plate leaves the range 0.1 V to VDD - 0.1 V, and at high temperature the off switches on it
+leak enough charge to move the flip points measured later in the same frame. At ff and 125 C a
+frame that forced code 128 first on an input at the flip of 768 moved that flip by 13 to 14 LSB
+(Control views and reference runs, Far forced code at ff_hot, co-simulated control on the
+extracted array).
+
+| test limit | value |
+|---|---|
+| flip error at each of the four carries, common offset removed | at most 1 LSB (the specification's limit) |
+| CMP_OUT decisions other than the expected one | none |
+| forced codes of a frame | within 450 codes of the sampled input |
+
+## Behavioural model
+
+`model/ashkip_model.sv` is a real-number SystemVerilog model of the analog core, with the same
+interface to the control as the transistor core. It runs in Icarus with the control's RTL around
+it and carries the records that are too long for a transistor simulation: a coherent sine of
+8192 conversions for SNDR, SFDR and ENOB, and a slow ramp of 16 conversions a code for the code
+histogram. Its parameters come from short transistor runs of the blocks at the same corner,
+which the `model` bench makes before every model run, so no figure of the model is typed in.
+
+| effect | model | parameter, from the block run |
+|---|---|---|
+| sampling | the bottom plates follow the input with a first-order time constant from their state at the start of tracking, and the sample is taken when tracking ends | `tracking_time_constant_s`, the core tracking through 1 kOhm |
+| kT/C noise | a Gaussian draw on every sample, both halves | `ktc_noise_v_rms`, from the top-plate capacitance of the extracted array |
+| DAC | V(TOPN) - V(TOPP) = a (Vsampled - Vdac(code)), with Vdac from the bit weights of each half | `weight_p*`, `weight_n*` and `attenuation` a, from the gain of each bottom plate to the top plates of the extracted array |
+| DAC settling | a fraction of the last code step is still on the top plates when the comparator fires | `settling_residue`, a 512 to 768 step at the end of the CLK high half |
+| comparator | decides 1 when the top-plate difference less the offset, plus a Gaussian noise draw, is at or above zero, after its decision time | `comparator_offset_v` (bisection), `comparator_noise_v_rms` (.noise, an estimate), `comparator_decision_time_s` (0.1 LSB overdrive) |
+
+The noise draws use fixed seeds, so a run repeats exactly. The model stops with a message when
+its parameter file is missing or unparsable, when a parameter is missing or repeated, and when a
+value lies outside its physical range (a negative noise, weight or time, or an attenuation
+outside 0 to 1). The `model_dc` bench runs the `dc` bench's inputs through the transistors and
+through the model at the same corner and compares the codes.
+
+## Typical performance
+
+The plots are made by `python3 scripts/datasheet_plots.py SPEC doc/` from the run folders of
+`signoff run signoff/ashkip.toml` (SPEC is its build/signoff/ashkip/spec).
+
+![model spectrum](model_spectrum.png)
+
+The spectrum of the model at ss_cold: 8192 conversions of a -0.5 dBFS sine at 1028.3 Hz, full
+and windowed conversions alternating, with the kT/C and comparator noise drawn.
+
+![model linearity](model_linearity.png)
+
+DNL and INL of the same model from the ramp histogram. At 16 conversions a code the histogram
+itself scatters by about 1/16 LSB, which is most of what is shown.
+
+![transistor codes](transistor_codes.png)
+
+Codes of the `dc` and `conv` benches at tt in transistors, against the input at each sampling
+instant. The two windowed results far off the line are the step beyond the window in `conv`,
+which saturates at the window's edge as intended, and the next full conversion reads it exactly.
+
+![cdac_half layout](cdac_half.png)
+
+The drawn array `cdac_half`, 25 x 25 sites of 4 x 4 um MIM units with a ring of dummies (Capacitor
+array layout).
