@@ -1,5 +1,7 @@
 #!/usr/bin/env bash
-# The transistor view costs about seven minutes of CPU a frame, so the four runs take hours.
+# The transistor view runs with setting C (a 1 ns step ceiling), because the 10 ns ceiling once
+# let a counter flip-flop lose its state between two time points. It costs about 13 minutes of
+# CPU a frame, so the four runs take hours.
 # JOBS runs that many of them at once.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -23,7 +25,7 @@ run() {
 }
 
 for corner in $corners; do
-    for view in transistor cosim; do
+    for view in c cosim; do
         while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
             wait -n
         done
@@ -40,7 +42,7 @@ for corner in $corners; do
 limits = tomllib.load(open("signoff/ashkip.limits.toml", "rb"))
 print(next(c["vdd"] for c in limits["corner"] if c["name"] == sys.argv[1]))' "$corner")
     echo "== $corner"
-    for view in transistor cosim; do
+    for view in c cosim; do
         folder=$out/${view}_$corner
         cat "$folder.log"
         if [ -e "$folder.failed" ]; then
@@ -52,7 +54,7 @@ print(next(c["vdd"] for c in limits["corner"] if c["name"] == sys.argv[1]))' "$c
         echo "$view: ${cpu:-unknown} s of CPU in all, $steps"
     done
     python3 -m ashkip_meas.views compare \
-        "$out/transistor_$corner/spec/gates_transistor/$corner/gates.txt" \
+        "$out/c_$corner/spec/gates_c/$corner/gates.txt" \
         "$out/cosim_$corner/spec/gates_cosim/$corner/gates.txt" --vdd "$vdd" || status=1
 done
 exit $status
