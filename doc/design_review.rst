@@ -29,13 +29,11 @@ fix it. The last column names the test or run that covers the finding.
        30 minutes.
      - CI can't run
      - A frame was timed at tt before the counts were fixed (see the README). The whole-converter
-       decks use KLU and reltol 1e-3, and run conv 8 frames, dc 10 (one more than planned, so
-       that FULL can be shown on a frame that would otherwise be windowed), dacforce 9 and power
-       4. The ``dnl`` bench runs on the core alone at two frames a sample. Long records go to the
-       model. Not fixed yet: the step control that the kit flip-flops need (chgtol 1e-16, see
-       the design failures) costs about four times the time points, so a whole-converter run
-       takes 30 to 60 minutes and CI is far past 30 minutes.
-     - Now: the frame time in the README. To come: a CI run within 30 minutes.
+       benches run the co-simulated control (R11), the ``dnl`` bench runs on the core alone at
+       two frames a sample, and long records go to the model.
+     - The CI wall time and each bench's run time in the README: 35 minutes 25 seconds on a
+       clean clone with two other simulations sharing the machine, so the 30-minute aim was not
+       shown here. The longest run, ``power``, starts behind ``dc`` and the ``dnl`` samples.
    * - R3
      - A threshold bracketed at 2 LSB is lost to a 3 mV comparator offset in most 20-sample runs.
      - a bench can't measure
@@ -109,7 +107,7 @@ fix it. The last column names the test or run that covers the finding.
        netlist in Icarus through d_cosim, behind kit gates on every pin. conv, dc and dacforce
        run it at about 30 s of CPU a frame. Only ``power`` keeps the transistor view, because its
        VDDD current is part of the total.
-     - Now: the frame times and the CI wall time in the README.
+     - The frame times and the CI wall time in the README.
    * - R12
      - The transistor-view dacforce run at tt lost a counter cycle in its first frame, so
        dac_force was never measured.
@@ -124,11 +122,13 @@ fix it. The last column names the test or run that covers the finding.
      - ``make sim-gates`` runs the transistor view and the co-simulated view on the same stimulus
        at tt and ss_cold, with reset released, FULL and DACFORCE raised and dropped, and compares
        DOUT, EOC and CMP_OUT cycle by cycle. The lost cycle must first be explained.
-     - ``make sim-gates`` outside CI. No reading of 98 differed between the views at tt on the
-       schematic array and at ss_cold on the extracted one. On the extracted array at tt,
-       though, the transistor view lost a counter cycle again, in two stimuli, so the finding
-       stays open and is listed in signoff/pending (Control views and reference runs, Lost
-       cycle on the extracted array).
+     - ``make sim-gates`` outside CI. No reading of 98 differed between the views at tt and at
+       ss_cold. The lost cycle was an error of the step control: with a 10 ns step ceiling a
+       counter flip-flop's output moved while its clock and inputs were steady, and with a 1 ns
+       ceiling (setting C) both transistor-view stimuli ran whole at tt with every frame 12
+       cycles long. Setting B (sparse solver, trapezoidal integration, reltol 1e-4, 0.2 ns
+       ceiling) ran only the first frames of each stimulus (Control views and reference runs,
+       Frame length in the transistor view).
    * - R14
      - The power run in the transistor view cannot start before the extraction of the drawn
        array, which puts CI's critical path past 30 minutes.
@@ -136,7 +136,7 @@ fix it. The last column names the test or run that covers the finding.
      - ``power`` measures the full and the windowed frame that follow reset, the co-simulated
        decks drop chgtol 1e-16, and one co-simulated frame was timed before the frame counts
        were fixed.
-     - Now: the CI wall time and each bench's CPU time in the README.
+     - The CI wall time and each bench's run time in the README (see R2).
    * - R15
      - Under mirror symmetry in both axes C0 and CL, one unit each, cannot both take the centre
        site, so a centroid check of every bit fails by construction.
@@ -144,3 +144,14 @@ fix it. The last column names the test or run that covers the finding.
      - C0 takes the centre site and CL the next site of an axis, with a dummy mirrored opposite
        it. The centroid check states the exception for CL.
      - The pytest test of the placement table printed by the layout script.
+   * - R16
+     - Found in simulation. At ff_hot the ``dc`` and ``conv`` benches read some mid-code inputs
+       one code off in both directions. With ``set xtrtol=7`` the comparator's regeneration is
+       stepped so coarsely that the latch settles on the wrong side of a 0.5 LSB input.
+     - costs dc_codes margin and model_match margin at ff_hot
+     - None in CI, where a tighter truncation tolerance costs about 40 % more CPU in every
+       co-simulated run. The ff_hot figures of the co-simulated benches carry the error, and
+       the README and the datasheet say so.
+     - The review run of the comparator's decisions at ff_hot (Review runs, Comparator
+       decisions at ff_hot): 6 of 84 decisions wrong with the bench settings, none with
+       ngspice's own truncation tolerance, every code exact.

@@ -44,16 +44,20 @@ blocks at the same corner, the extracted array included.
 | logic_bench, logic_compared | failed comparisons of the logic bench, and conversions compared | 0, at least 1000 | 0, 2723 | | | RTL and model | `logic` |
 | logic_reset | outputs unknown after reset, gate netlist | 0 | 0 | | | gates | `logic` |
 | flow_routed | routing violations of the control | 0 | 0 | | | OpenROAD | `flow` |
-| flow_setup, flow_hold | worst slack after routing, slow and fast corners, 5 % derate | at least 0 ns | 47.83 ns, 0.289 ns | | | OpenROAD | `flow` |
+| flow_setup, flow_hold | worst slack after routing, slow and fast corners, 5 % derate | at least 0 ns | 47.86 ns, 0.287 ns | | | OpenROAD | `flow` |
 
 The rows at tt alone are stated at typical by the specification, and the mismatch samples of
 dnl_carries run at tt. The rows of the logic and the flow have no analog corner, so signoff
 prints them at tt. ENOB at 125 C is taken at each corner's process and supply. The `dacforce`
 bench saw no CMP_OUT decision other than the expected one in any of its three runs. The 1 LSB
 errors of `conv` at tt and ss_cold are inputs within 0.1 LSB of a code transition. At ff_hot,
-though, mid-code inputs of `dc` and `conv` read 1 LSB off in both modes and in both directions,
-so an error above 0.5 LSB is left there, and its cause is not yet known. The model has no such
-error, which is why model_match reads 1 LSB at ff_hot.
+though, mid-code inputs of `dc` and `conv` read 1 LSB off in both modes and in both directions.
+These come from the benches' loose truncation tolerance for XSPICE devices (`set xtrtol=7`),
+which lets the comparator's regeneration be stepped coarsely. The same `dc` run at ff_hot with
+ngspice's own tolerance made every one of its 84 decisions right and read every code exactly
+(Review runs, Comparator decisions at ff_hot). CI keeps `xtrtol=7`, because the tighter setting
+costs about 40 % more CPU in every co-simulated run, so its ff_hot figures carry this error. The
+model has no such error, which is why model_match reads 1 LSB at ff_hot.
 
 Of the 8.20 uW, the references take 5.78 uW, the control and switch drivers on VDDD 2.09 uW and
 the comparator on VDDA 0.33 uW. The reference share is over its budget of 5 uW (Ashkip
@@ -107,10 +111,11 @@ otherwise.
 The co-simulated view leaves out the control's own timing and any fault of the kit cells'
 transistors. The first is for static timing after the OpenROAD flow (the `flow` bench). The
 second is for `make sim-gates`, which runs both views on one stimulus with reset, FULL and
-DACFORCE moved. It found no difference in DOUT, EOC or CMP_OUT at ss_cold, nor at tt before the
-array was drawn. On the extracted array at tt the transistor view lost a counter cycle, as it had
-once before, and the cause is not yet found, so the comparison does not count yet (Control views
-and reference runs, Lost cycle on the extracted array).
+DACFORCE moved, and found no difference in DOUT, EOC or CMP_OUT at tt or at ss_cold. The
+transistor view had twice lost a counter cycle at tt with a 10 ns step ceiling. The flip-flop's
+output moved while its clock and inputs were steady, which no circuit does, and with a 1 ns
+ceiling every frame of both stimuli lasted 12 cycles (Control views and reference runs, Frame
+length in the transistor view).
 
 ## Layout of the project
 
@@ -158,23 +163,28 @@ that the tools are there and runs `make test`.
 
 ## Run time
 
-`.ci/run` took 21 minutes 46 seconds of wall time on a clean clone on 8 cores (88 minutes of
-CPU), of which `make test` took 1,305 s. The two sign-off configurations run side by side, and
-`signoff run signoff/ashkip.toml` sets the time. Other simulations shared the machine during that
-run, with a load of about 10 on the 8 cores, so the figures below are upper bounds. The runs of
-one bench go side by side, so the longest run, `power`, sets the time. The sign-off queues the
-runs in the order of the locked rows and `power` waits for free cores, so the wall time moves
-with the machine's load. A second run on a clean clone of the same benches, with two other
-simulations sharing the machine, took 25 minutes 30 seconds, `power` alone 1,022 s.
+`.ci/run` took 35 minutes 25 seconds of wall time on a clean clone on 8 cores (188 minutes of
+CPU), of which `make test` took 2,122 s. Two other ngspice runs shared the machine throughout,
+with a load of about 10 on the 8 cores, so the figures below are upper bounds. The aim of
+30 minutes was therefore not shown on this machine. The two sign-off configurations run side by
+side, and `signoff run signoff/ashkip.toml` sets the time. It queues the runs in the order of
+the locked rows, so `power`, the longest run, waits behind `dc` and the 20 `dnl` samples and
+started 569 s into the sign-off. It then ran 1,325 s and ended last, 1,894 s in, while every other
+run had ended by 1,837 s. In an earlier CI run, with less other work on the machine, `power`
+took 957 s, and at that speed this run would have ended about 6 minutes sooner, near 29 minutes.
 
 | bench | runs | frames a run | wall time a run | per frame |
 |---|---|---|---|---|
-| `power` (transistor view) | 1 | 2 | 957 s | 479 s |
-| `conv` (co-simulated) | 3 | 13 | 512 to 537 s | 39 to 41 s |
-| `dc` (co-simulated) | 3 | 10 | 436 to 472 s | 44 to 47 s |
-| `dacforce` (co-simulated) | 3 | 9 | 450 to 465 s | 50 to 52 s |
-| `dnl` (core alone, mismatch) | 20 | 2 | 67 to 124 s | |
+| `power` (transistor view) | 1 | 2 | 1,325 s | 663 s |
+| `conv` (co-simulated) | 3 | 13 | 776 to 799 s | 60 to 61 s |
+| `dc` (co-simulated) | 3 | 10 | 665 to 699 s | 67 to 70 s |
+| `dacforce` (co-simulated) | 3 | 9 | 620 to 671 s | 69 to 75 s |
+| `model_dc` (co-simulated, then the model) | 3 | 10 | 598 to 717 s | |
+| `model` (block runs, then the model) | 6 | | 121 to 154 s | |
+| `dnl` (core alone, mismatch) | 20 | 2 | 107 to 195 s | |
+| `flow` (OpenROAD, 2 threads) | 1 | | 254 s | |
 | `comp_noise` | 3 | | 16 to 17 s | |
+| `logic` (Icarus) | 1 | | 13 s | |
 
 On a quieter machine, with about four runs sharing it, one co-simulated frame at tt took 29 s of
 CPU in `dc` (10 frames in 288 s) and 32 s in `conv`, against about 380 s in the transistor view

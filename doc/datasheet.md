@@ -118,7 +118,9 @@ parameters the same run took from the blocks at that corner.
 | model against transistors | worst code difference on the `dc` inputs | 0 LSB (tt) | 0 LSB | 1 LSB (ff_hot) | at most 1 LSB | both | `model_dc` |
 
 The DC code errors of 1 LSB at ff_hot are mid-code inputs that read one code off, in both
-directions, and their cause is not yet known. The model does not show them.
+directions. They come from the truncation tolerance of the CI benches (`set xtrtol=7`): with
+ngspice's own tolerance the same run read every code exactly. The model does not show them, so
+the model-against-transistor figure at ff_hot carries the same error.
 
 ## Power
 
@@ -145,8 +147,8 @@ at both corners.
 | figure | value |
 |---|---|
 | routing violations | 0 |
-| worst setup slack | 47.83 ns |
-| worst hold slack | 0.289 ns |
+| worst setup slack | 47.86 ns |
+| worst hold slack | 0.287 ns |
 | cells after synthesis | 246 |
 | cells after the flow | 317 (53 repair and port buffers and 16 clock buffers added) |
 

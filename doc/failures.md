@@ -60,8 +60,19 @@ runs of the schematic at tt unless a line says otherwise.
 - Later: the whole-converter benches in CI now run the co-simulated control, which cannot lose
   a cycle. In the transistor view the fault came back at tt once the array was extracted: a
   13-cycle frame in the dacforce stimulus and in the view-comparison stimulus, with chgtol
-  1e-16 (Control views and reference runs, Lost cycle on the extracted array). It is still
-  open, and listed in signoff/pending.
+  1e-16 and the 10 ns step ceiling (setting A).
+- Cause, found on those runs: at the edge where the count was lost, the Q output of the
+  counter's bit 0 flip-flop fell from 1.80 V to 0.19 V in the two time points after an 8.6 ns
+  step that ended at the CLK breakpoint, while CLK, the flip-flop's clock, its D input and its
+  set input were all steady. No circuit mechanism moves Q then, so the step control let the
+  flip-flop's storage node jump between two time points. With the ceiling cut to 1 ns (setting
+  C) both stimuli ran whole with every frame 12 cycles long, and the view comparison at tt then
+  read no difference in 98 readings (Control views and reference runs, Frame length in the
+  transistor view).
+- Fix: the transistor-view reference runs (`make sim-gates`) use setting C, at about twice the
+  CPU of setting A. The `power` bench keeps setting A for its two frames after reset, where
+  every run so far has counted correctly, and its post refuses any frame that is not 12 cycles
+  long.
 
 ## Bench: input taken at the pins
 
@@ -130,3 +141,21 @@ runs of the schematic at tt unless a line says otherwise.
   assumed. Each switching of a bit charges that capacitance from VREFP.
 - Fix: none yet. Routing the bit tracks further from the substrate and the VSS rails would
   lower it.
+
+## Top plates: charge lost near full scale at ff_hot
+
+- Seen: in the review runs of the comparator's decisions at ff_hot (Review runs, Comparator
+  decisions at ff_hot) the top-plate difference before each evaluation, divided by the
+  attenuation, lay 0.19 LSB (code 5) and 0.22 LSB (code 1018) toward mid-scale from its ideal
+  value through the full conversions of those codes, against at most 0.02 LSB in every windowed
+  conversion. Both solver settings gave the same figures. The top-plate leakage budget at ff_hot
+  is 0.1 LSB over a frame.
+- Likely cause: the first trial codes of a full conversion near either end of the range hold
+  each top plate about 0.37 V from VCM for a few cycles, and at 125 C the off devices of
+  `top_reset` and the junctions on the top plates leak charge toward VCM in that time. The
+  windowed conversion keeps both plates near VCM. This was not confirmed by a run at tt.
+- Fix: none yet. Every code of the `dc` bench is exact at ff_hot with a tight solver setting,
+  because a mid-code input has 0.5 LSB of margin, and the DC code error stays within its 1 LSB
+  budget. The NMOS devices of `top_reset` are lvt because a standard-threshold NMOS has
+  almost no overdrive at 0.75 V at ss_cold, so a cure means a longer lvt device or another
+  reset arrangement, and neither has been tried.

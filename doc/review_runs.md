@@ -1,7 +1,7 @@
 # Review runs
 
 These runs cover findings R1 and R3 of the plan's design review (Design review of the Ashkip
-plan). They run once, outside CI, on configurations in `review/` that include
+plan), and the mid-code errors of the CI benches at ff_hot (last section). They run once, outside CI, on configurations in `review/` that include
 `signoff/ashkip.toml` and replace one leaf cell with a variant. `scripts/review_variants.py`
 writes each variant into `build/review/` from the xschem netlist. Every figure comes from the
 schematic (xschem leaf cells, estimated wire loads) at tt.
@@ -101,3 +101,41 @@ a step of one half alone then reads a little larger than the mean gain implies. 
 does not enter, as the threshold method intends.
 
 The run took 9 minutes on two threads (17.3 minutes of CPU) on a shared machine.
+
+## Comparator decisions at ff_hot
+
+At ff_hot the CI benches `dc` and `conv` read some mid-code inputs one code off, in both
+directions and in both modes, while tt and ss_cold read them exactly. `review/dc_decisions.sp`
+is the `dc` bench with the top plates, the comparator output and cmp_clk saved, and
+`python3 -m ashkip_meas.decisions` compares every decision with the sign of V(TOPN) - V(TOPP)
+2 ns before its evaluation. `review/dc_decisions_trtol.sp` is the same run without
+`set xtrtol=7`, so ngspice keeps its truncation tolerance of 1 for XSPICE devices.
+
+    signoff sim review/decisions.toml dc_decisions --corner ff_hot -j 1
+    signoff sim review/decisions.toml dc_decisions_trtol --corner ff_hot -j 1
+
+| run | truncation tolerance | reltol | evaluations | wrong decisions | CPU |
+|---|---|---|---|---|---|
+| `dc_decisions` (bench settings) | xtrtol 7 | 1e-3 | 84 | 6 | 424 s |
+| `dc_decisions_trtol` | 1 (default) | 1e-3 | 84 | 0 | 801 s |
+| copy with `set xtrtol=3` | 3 | 1e-3 | 84 | 0 | 711 s |
+| copy with reltol 3e-4 | 7 | 3e-4 | 84 | 0 | 751 s |
+| copy with reltol 1e-4 | 7 | 1e-4 | 84 | 0 | 818 s |
+
+The last three rows ran from copies of `review/dc_decisions.sp` with the one line changed, outside
+the project. The six wrong decisions came at top-plate differences of 0.49 to 0.51 LSB, each the
+last or second-last decision of a conversion, so each moved a code by one. During those
+evaluations the stepped top-plate difference swung by up to 0.7 LSB within a few time points
+while the latch regenerated, and the latch settled on the wrong side. With any of the tighter
+settings every decision was right and the codes were 5, 5, 301, 301, 722, 722, 1018, 1018, 150
+and 860, each exact. These errors are therefore the simulator's, not the comparator's. The CI
+benches keep `xtrtol=7`, because every tighter setting costs about 40 % more CPU in each
+co-simulated run, and their ff_hot figures carry the error.
+
+The same records show one error of the circuit. Before each evaluation the top-plate difference,
+divided by the attenuation, lies within 0.02 LSB of its ideal value in every windowed conversion.
+In the full conversions of codes 5 and 1018, whose first trial codes swing the top plates about
+0.37 V either side of VCM, it lies up to 0.19 LSB and 0.22 LSB toward mid-scale, the same in
+both runs. That is more than the top-plate leakage budget of 0.1 LSB at ff_hot (Ashkip
+architecture, Blocks and budgets) and is listed in Design failures. It leaves every code of the
+`dc` inputs exact, because a mid-code input has 0.5 LSB of margin.
