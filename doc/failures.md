@@ -153,7 +153,8 @@ runs of the schematic at tt unless a line says otherwise.
 - Likely cause: the first trial codes of a full conversion near either end of the range hold
   each top plate about 0.37 V from VCM for a few cycles, and at 125 C the off devices of
   `top_reset` and the junctions on the top plates leak charge toward VCM in that time. The
-  windowed conversion keeps both plates near VCM. This was not confirmed by a run at tt.
+  windowed conversion keeps both plates near VCM. The same run at tt gave at most 0.06 LSB in
+  those frames, so the loss grows with temperature and process, as leakage does.
 - Fix: none yet. Every code of the `dc` bench is exact at ff_hot with a tight solver setting,
   because a mid-code input has 0.5 LSB of margin, and the DC code error stays within its 1 LSB
   budget. The NMOS devices of `top_reset` are lvt because a standard-threshold NMOS has

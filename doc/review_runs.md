@@ -138,4 +138,6 @@ In the full conversions of codes 5 and 1018, whose first trial codes swing the t
 0.37 V either side of VCM, it lies up to 0.19 LSB and 0.22 LSB toward mid-scale, the same in
 both runs. That is more than the top-plate leakage budget of 0.1 LSB at ff_hot (Ashkip
 architecture, Blocks and budgets) and is listed in Design failures. It leaves every code of the
-`dc` inputs exact, because a mid-code input has 0.5 LSB of margin.
+`dc` inputs exact, because a mid-code input has 0.5 LSB of margin. `dc_decisions` at tt, with the
+bench settings, gave at most 0.06 LSB in the same frames and no wrong decision, in 374 s of CPU
+(`signoff sim review/decisions.toml dc_decisions --corner tt -j 1`).
