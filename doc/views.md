@@ -10,24 +10,36 @@ does, and cover two findings of the design review (R5 and R6) that need runs out
 
 Every run here was made through `signoff sim views/ashkip_views.toml BENCH --corner CORNER`, one
 ngspice thread a run. That configuration includes the locked limits and holds only these benches,
-so `signoff run` on signoff/ never runs them. Unless a table says otherwise the array is the
-extracted netlist of the drawn `cdac_half`, with the routes outside it from `wireloads`.
+so `signoff run` on signoff/ never runs them. The circuit changed while the runs were made, so
+each table names the version that it ran on.
 
-| view | deck settings | CPU a frame (tt) | CPU a frame (ss_cold) |
+| version | array | wire loads | PMOS of `top_reset` |
 |---|---|---|---|
-| transistor | KLU, Gear, reltol 1e-3, chgtol 1e-16, 10 ns step ceiling | 382 s | 399 s |
+| pre-layout | `cdac_half` schematic | estimated for the whole array | low threshold (pfet_01v8_lvt) |
+| drawn, first | extracted netlist of the drawn `cdac_half` | routes outside the array | low threshold (pfet_01v8_lvt) |
+| current | extracted netlist of the drawn `cdac_half` | routes outside the array | standard threshold (pfet_01v8) |
+
+## Run time
+
+| view | deck settings | CPU a frame, tt | CPU a frame, ss_cold |
+|---|---|---|---|
+| transistor, setting A | KLU, Gear, reltol 1e-3, chgtol 1e-16, 10 ns step ceiling | 382 s | 399 s |
+| transistor, setting C | setting A with a 1 ns step ceiling | 755 s | not run |
+| transistor, setting B | sparse, trapezoidal, reltol 1e-4, default chgtol, 0.2 ns step ceiling | about 3,500 s | not run |
 | co-simulated | KLU, Gear, reltol 1e-3, 10 ns step ceiling, `set xtrtol=7` | 36 s | 27 s |
 
 CPU is the user and system time of the whole `signoff sim` call (netlist expansion and the
-measurement included) over the 8.2 frames that a `gates` run simulates, taken with
-/usr/bin/time while other simulations shared the machine. The tt figures come from the runs
-made before the array was drawn (see below).
+measurement included) over the frames simulated, taken with /usr/bin/time while other
+simulations shared the machine. The setting A, setting C and co-simulated figures come from the
+`gates` runs below (8.2 frames, 6,201 s for setting C), and setting B from `dacforce_b` on the
+pre-layout version (7,786 s for 2.2 frames).
 
 ## Cycle-by-cycle comparison
 
 `make sim-gates` runs scripts/sim_gates.sh. It writes the stimulus (`python3 -m
-ashkip_meas.views stimulus gates`), runs the benches `gates_transistor` and `gates_cosim` at tt
-and ss_cold, and compares the records. The stimulus releases reset and then drives eight frames.
+ashkip_meas.views stimulus gates`), runs the benches `gates_c` (transistor view, setting C) and
+`gates_cosim` at tt and ss_cold, and compares the records. The stimulus releases reset and then
+drives eight frames. The runs below before setting C used `gates_transistor` (setting A).
 
 | frame | input (code or forced flip) | FULL | DACFORCE | expected mode |
 |---|---|---|---|---|
@@ -48,43 +60,79 @@ and their count. It refuses a record whose frames are not exactly 12 cycles long
 vector, ends early, or holds a level between 10 % and 90 % of VDD at a reading. The post of each
 run also scores the six results against the ideal code (ashkip_meas.conversion, window clamp
 included), checks every forced code's CMP_OUT against the expected decision, and, in the
-transistor view, reads the cycle counter (below).
+transistor view, reads the cycle counter (next section).
 
-| corner | circuit | readings | differing | codes within | CMP_OUT wrong | counter errors |
+| corner | version, transistor run | version, co-simulated run | readings | differing | code error | CMP_OUT wrong |
 |---|---|---|---|---|---|---|
-| tt | schematic array, estimated wire loads | 98 | 0 | 0 LSB | 0 of 20 | 0 |
-| ss_cold | extracted array | 98 | 0 | 0 LSB | 0 of 20 | 0 |
+| tt | pre-layout, setting A | pre-layout | 98 | 0 | 0 LSB | 0 of 20 |
+| ss_cold | drawn, first, setting A | current | 98 | 0 | 0 LSB | 0 of 20 |
+| tt | current, setting A | current | refused | | | |
+| tt | current, setting C | current | 98 | 0 | 0 LSB | 0 of 20 |
 
-Both views gave codes 301, 722, 1018, 1018, 5 and 5 (modes F F F W F W) at both corners. The tt
-pair was run before the array was drawn and a rerun on the extracted array has not been made
-yet.
+Both views gave codes 301, 722, 1018, 1018, 5 and 5 (modes F F F W F W) wherever a record was
+accepted. The ss_cold pair ran on two versions that differ in the PMOS of `top_reset` only,
+because that cell changed between the two runs. The setting A run of the current version at tt
+lost a count in frame 2, so its record was refused (next section). The setting C run of the same
+version and stimulus counted every cycle and read the same as the co-simulated view at all 98
+readings. The comparison was not repeated at ss_cold with setting C.
 
 ## Frame length in the transistor view
 
 The first transistor-view run of the dacforce bench at tt ran a 13-cycle first frame (Design
-failures, "Simulation: a counter flip-flop raced through at a clock edge"). The transistor view
-is now checked with two independent solver settings. Every transistor-view deck saves the four
-bits of the cycle counter, and `python3 -m ashkip_meas.views counter` reads them in both halves
-of every cycle. A count that is lost or doubled, or a register that moves at a falling edge,
-shows as a reading that differs from the cycle's number.
+failures, "Simulation: a counter flip-flop raced through at a clock edge"). Every transistor-view
+deck here saves the four bits of the cycle counter, and `python3 -m ashkip_meas.views counter`
+reads them in both halves of every cycle. A count that is lost or doubled, or a register that
+moves at a falling edge, shows as a reading that differs from the cycle's number.
 
 | setting | solver | integration | reltol | chgtol | step ceiling |
 |---|---|---|---|---|---|
 | A | KLU | Gear | 1e-3 | 1e-16 | 10 ns |
+| C | KLU | Gear | 1e-3 | 1e-16 | 1 ns |
 | B | sparse | trapezoidal | 1e-4 | 1e-14 (default) | 0.2 ns |
 
-| run | setting | corner | frames checked | counter errors | frame lengths |
+| run | setting | corner | version | frames checked | result |
 |---|---|---|---|---|---|
-| `gates_transistor` | A | tt | 8 | 0 | all 12 |
-| `gates_transistor` | A | ss_cold | 8 | 0 | all 12 |
-| `dacforce_a` (the dacforce stimulus) | A | tt | | | |
-| `dacforce_b` (its first two frames) | B | tt | 2 | 0 | both 12 |
+| `gates_transistor` | A | tt | pre-layout | 8 | every frame 12 cycles |
+| `gates_transistor` | A | ss_cold | drawn, first | 8 | every frame 12 cycles |
+| `gates_transistor` | A | tt | current | 8 | frame 2 lasts 13 cycles: count 1 held at the edge at 21.234 us |
+| `dacforce_a` | A | tt | current | 8 | frame 3 lasts 13 cycles: count 5 held at the edge at 34.055 us |
+| `gates_c` | C | tt | current | 8 | every frame 12 cycles |
+| `dacforce_c` | C | tt | current | 8 | every frame 12 cycles |
+| `dacforce_b`, first two frames | B | tt | pre-layout | 2 | every frame 12 cycles |
+| `gates_b`, first three frames | B | tt | current | 3 | not finished: stopped after 4.1 hours of CPU |
+| `dacforce_b`, first four frames | B | tt | current | 4 | not finished: stopped after 4.1 hours of CPU |
 
-Setting B costs about 3,500 s of CPU a frame (7,786 s for 2.2 frames), so it ran on the first
-two frames of the dacforce stimulus only, the frames where the lost cycle had been seen. Its
-twenty CMP_OUT decisions were all as expected, and the flip of code 128 interpolated from its top
-plates lies 0.02 LSB from the ideal before any offset is removed. The `dacforce_b` run was made
-before the array was drawn (schematic array, estimated wire loads).
+Setting A lost a count in both transistor-view runs of the current version at tt. The dacforce
+case was run again with CLK, the control's main clock (the output of `main_gate`) and the counter
+nets saved at every time point, and it lost the same count at the same edge. At that edge the Q
+output of the counter's bit 0 flip-flop (sky130_fd_sc_hd__dfstp_1) fell from 1.80 V to 0.19 V
+in the two time points after an 8.6 ns step that ended at the CLK breakpoint. CLK and
+the main clock were still at 0 V, the D input (the inverted Q) was steady, and a set would have
+driven Q high, not low. The clock edge came 0.63 ns later and toggled bit 0 back to 1. Bit 1,
+whose D input had followed the wrong bit 0, stayed low, so the count read 5 for two cycles. The
+gates case shows the same pattern in its 5 ns record, with bit 0 low 1 ns after the edge and high
+again 6 ns after it.
+
+A flip-flop output that moves while its clock, data and set inputs are steady has no cause in
+the circuit, so the lost count is an error of the simulation under setting A and not a fault of
+the control. Setting A alone therefore cannot show that the transistor view counts correctly, and
+a record that setting A refuses says nothing about the control.
+
+Setting C is setting A with the step ceiling cut from 10 ns to 1 ns, so that no step can carry
+the counter across a clock edge in two time points. It ran both stimuli whole on the current
+version at tt, and every frame of both lasted 12 cycles, including the frames and edges where
+setting A had lost its count. The `dacforce_c` run read a worst flip error of 0.056 LSB with no
+CMP_OUT decision other than the expected one, the same figure that the co-simulated `dacforce`
+bench gives at tt (0.0564 LSB). Setting C costs about twice the CPU of setting A.
+
+Setting B shares nothing with setting A but the circuit. It costs about 3,500 s of CPU a frame
+on the pre-layout version, so it runs only on the first frames of each stimulus, past the edges
+where setting A lost its count. Its two pre-layout dacforce frames gave all twenty CMP_OUT
+decisions as expected, and the flip of code 128 interpolated from the top plates lies 0.02 LSB
+from the ideal before any offset is removed. On the current version the runs over three and
+four frames had not ended after 4.1 hours of CPU each and were stopped, so no record of setting
+B covers an edge at which setting A lost its count. Only setting C, which differs from setting A
+in its step ceiling alone, has run those edges.
 
 ## Input step across the frame
 
@@ -96,26 +144,28 @@ frame (windowed) follows. Each corner and direction is one sweep of `step_cycle`
 through `--at`, co-simulated control. Every code is scored by ashkip_meas.conversion against the
 ideal code of the input at its sampling instant, with the window clamp.
 
-| corner | step | cycle 0 | cycles 1 to 11 | worst error |
-|---|---|---|---|---|
-| tt | 100 to 900 | 100, 100, 900, 900 | 100, 100, 100, 131 | 0 LSB |
-| tt | 900 to 100 | 900, 900, 100, 100 | 900, 900, 900, 868 | 0 LSB |
-| ff_hot | 100 to 900 | 99, 99, 900, 900 | 99, 99, 99, 130 | 1 LSB |
-| ff_hot | 900 to 100 | 900, 900, 99, 99 | 900, 900, 900, 868 | 1 LSB |
+| corner | version | step | codes, step in cycle 0 | codes, step in cycles 1 to 11 | worst error |
+|---|---|---|---|---|---|
+| tt | drawn, first | 100 to 900 | 100, 100, 900, 900 | 100, 100, 100, 131 | 0 LSB |
+| tt | drawn, first | 900 to 100 | 900, 900, 100, 100 | 900, 900, 900, 868 | 0 LSB |
+| ff_hot | current | 100 to 900 | 99, 99, 900, 900 | 99, 99, 99, 130 | 1 LSB |
+| ff_hot | current | 900 to 100 | 900, 900, 99, 99 | 900, 900, 900, 868 | 1 LSB |
 
-The codes are those of the four frames (full, windowed, full with the step, windowed), and every
-one matched the ideal code within the limit of 2 LSB in all 48 runs. The 1 LSB at ff_hot is code
-100 read as 99 with no step near it as well, so it is not caused by the step. The twelve runs of
-one corner and direction took 1,148 to 1,557 s of CPU.
+The codes are those of the four frames (full, windowed, full with the step, windowed). Every one
+of the 48 runs was within the limit of 2 LSB, and in each run of a row the codes were the same
+for every cycle listed. The 1 LSB at ff_hot is code 100 read as 99 with no step near it as well,
+so it is not caused by the step. The twelve runs of one corner and direction took 1,148 to
+1,557 s of CPU.
 
 ## Far forced code at ff_hot
 
 The bench `r5` forces the dacforce bench's eight frames and then the two frames of code 768
-again, with code 128 forced in the first bit cycle in place of 768. While 128 is applied to an
-input at the flip of 768 the top plates are driven about 1.8 V apart, past both rails. Flips are
-taken from V(TOPN) - V(TOPP) in the cycles that force the carry from the third bit cycle on, the
-same cycles in both orders. The move of the 768 flip is the change of that difference at each
-input over the slope of the bench-order pair, because the move is larger than the 4 LSB bracket.
+again, with code 128 forced in the first bit cycle in place of 768 (stimulus from `python3 -m
+ashkip_meas.views stimulus r5 > build/views/r5.spice`). While 128 is applied to an input at the
+flip of 768 the top plates are driven about 1.8 V apart, past both rails. Flips are taken from
+V(TOPN) - V(TOPP) in the cycles that force the carry from the third bit cycle on, the same cycles
+in both orders. The move of the 768 flip is the change of that difference at each input over the
+slope of the bench-order pair, because the move is larger than the 4 LSB bracket.
 
 | code | flip error, bench order | flip error, code 128 first |
 |---|---|---|
@@ -124,40 +174,22 @@ input over the slope of the bench-order pair, because the move is larger than th
 | 512 | -0.011 LSB | -3.417 LSB |
 | 768 | -0.054 LSB | 10.164 LSB |
 
-Errors are after removing the mean of the four. The far code moved the flip of 768 by 12.94 LSB
-at the lower input and 14.31 LSB at the upper, and nine of the twenty CMP_OUT decisions of those
-two frames were wrong, so a tester would read the move. In the bench's own order no decision was
-wrong. The same run on the schematic array with estimated wire loads, before the array was drawn,
-moved the flip by 15.17 and 16.72 LSB (error 11.92 LSB, bench order 0.039 LSB). This confirms the
-rule of the test procedure that the forced codes of a frame stay within about 450 codes of the
-sampled input. The run took 381 s of CPU for 10.2 frames.
+This is the current version, co-simulated control. Errors are after removing the mean of the
+four. The far code moved the flip of 768 by 12.94 LSB at the lower input and 14.31 LSB at the
+upper, and nine of the twenty CMP_OUT decisions of those two frames were wrong, so a tester would
+read the move. In the bench's own order no decision was wrong. The same run on the pre-layout
+version moved the flip by 15.17 and 16.72 LSB (error 11.92 LSB, bench order 0.039 LSB). This
+confirms the rule of the test procedure that the forced codes of a frame stay within about 450
+codes of the sampled input. The run took 381 s of CPU for 10.2 frames.
 
 ## Runs that failed or were not made
 
-- `gates_cosim` at ss_cold, first attempt: ngspice printed "XSPICE time is behind vtime" and
-  "Error: time reversal" in the Icarus shim at 2.806 us and 24.44 us, so signoff voided the run.
-  That was the co-simulated view with a 0.1 ns output delay. The run was repeated after the view
-  took its 10 ns output delay, without the error.
-- Step-sweep runs after the gate netlist was rebuilt stopped at scripts/check_cosim.sh because
-  the Icarus image was older than the netlist. They were repeated after `make ctrl`.
-
-## Lost cycle on the extracted array
-
-Two later transistor-view runs at tt with setting A, both on the extracted array, lost a count
-of the cycle counter, so the frame with the loss ran 13 cycles and their posts refused the
-records.
-
-| run | stimulus | where | counter |
-|---|---|---|---|
-| `dacforce_a` | the dacforce bench's nine frames | rising CLK edge at 34.05 us, cycle 6 of frame 3 | held at 5 |
-| `gates_transistor` | the eight frames above | rising CLK edge at 21.23 us, cycle 2 of frame 2 | held at 1 |
-
-Each time the counter kept its state through one rising edge and counted on from there. The same
-`gates` stimulus at tt on the schematic array, and at ss_cold on the extracted array, counted every
-cycle, and the co-simulated view cannot lose a cycle. The array is not connected to the counter,
-so only the step control of the whole circuit, or the comparator's decision reaching the control,
-differs between the runs at tt. Which of the simulator and the circuit is at fault has not been
-found. The comparison of the two views therefore does not yet count, and the case is listed in
-signoff/pending. Setting B had been run on the first two frames of the dacforce stimulus only,
-which hold no loss in either setting. A run of setting B on four frames was started but has not
-ended.
+- `gates_cosim` at ss_cold, first attempt (pre-layout version, co-simulated view with a 0.1 ns
+  output delay): ngspice printed "XSPICE time is behind vtime" and "Error: time reversal" in the
+  Icarus shim at 2.806 us and 24.44 us, so signoff voided the run. The run was repeated after
+  the view took its 10 ns output delay, without the error.
+- The step sweep was first started before the array was drawn. Its runs after the gate netlist
+  was rebuilt stopped at scripts/check_cosim.sh because the Icarus image was older than the
+  netlist, and the whole sweep was repeated after `make ctrl`.
+- Not run: the step sweep at tt on the current version, a transistor run at ss_cold on the
+  current version, and setting B at ss_cold.
