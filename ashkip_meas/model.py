@@ -50,6 +50,12 @@ def kit_cells(texts):
     return "\n".join(lines) + "\n"
 
 
+def write_spiceinit(work):
+    """The kit's compatibility mode, as in its own ngspice start-up file."""
+    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/spinit"
+    (work / ".spiceinit").write_text(init.read_text())
+
+
 def run_deck(work, name, source, includes, expected):
     """Run one block deck at the corner and return its figures."""
     body = Path(source).read_text().splitlines()
@@ -97,9 +103,7 @@ def block_parameters(work):
     (work / "kit_cells.spice").write_text(
         kit_cells([path.read_text() for path in sources.values()] + [core.read_text()]))
 
-    # the kit's compatibility mode, as in its own ngspice start-up file
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/spinit"
-    (work / ".spiceinit").write_text(init.read_text())
+    write_spiceinit(work)
 
     common = [header, netlist, "kit_cells.spice"]
     array = run_deck(work, "array_gain", sources["array_gain"], common + [wireloads],
@@ -146,24 +150,29 @@ def write_parameters(path, parameters):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_model(work, parameters_path, seed):
+def icarus(work, bench, plusargs, closing):
+    """Compile model/BENCH.sv with the model, the control's RTL and the kit cells, run it, and return its output."""
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    image = work / "tb_model.vvp"
-    compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "tb_model", "-o", str(image),
-                       str(ROOT / "model/tb_model.sv"), str(ROOT / "model/ashkip_model.sv"),
+    image = work / f"{bench}.vvp"
+    compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", bench, "-o", str(image),
+                       str(ROOT / f"model/{bench}.sv"), str(ROOT / "model/ashkip_model.sv"),
                        str(ROOT / "rtl/ashkip_ctrl.sv"), str(cells / "primitives.v"), str(cells / "sky130_fd_sc_hd.v")]
     result = subprocess.run(compile_command, cwd=work, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed: " + result.stderr[-2000:])
 
-    command = ["vvp", "-n", str(image), f"+params={parameters_path}", f"+seed={seed}",
-               f"+sine_conversions={SINE_CONVERSIONS}", f"+sine_cycles={SINE_CYCLES}",
-               f"+ramp_per_code={RAMP_PER_CODE}"]
-    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
-    (work / "tb_model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "tb_model: records complete" not in result.stdout:
-        raise BenchError("model run failed, see tb_model.log: " + (result.stdout + result.stderr)[-1000:])
-    return dict((key, float(value)) for key, value in FIGURE.findall(result.stdout))
+    result = subprocess.run(["vvp", "-n", str(image)] + plusargs, cwd=work, capture_output=True, text=True)
+    (work / f"{bench}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or closing not in result.stdout:
+        raise BenchError(f"model run failed, see {bench}.log: " + (result.stdout + result.stderr)[-1000:])
+    return result.stdout
+
+
+def run_model(work, parameters_path, seed):
+    output = icarus(work, "tb_model", [f"+params={parameters_path}", f"+seed={seed}",
+                                       f"+sine_conversions={SINE_CONVERSIONS}", f"+sine_cycles={SINE_CYCLES}",
+                                       f"+ramp_per_code={RAMP_PER_CODE}"], "tb_model: records complete")
+    return dict((key, float(value)) for key, value in FIGURE.findall(output))
 
 
 def main():

@@ -5,8 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import codes, conversion, model, stimulus
 from .corner import parameter
 from .wrdata import MeasurementError, load, run_dir
@@ -61,9 +59,7 @@ def run_transistors(folder):
     deck = folder / "model_dc_transistors.sp"
     deck.write_text(text)
 
-    # the kit's compatibility mode, as in its own ngspice start-up file
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/spinit"
-    (folder / ".spiceinit").write_text(init.read_text())
+    model.write_spiceinit(folder)
 
     log = folder / "model_dc_transistors.log"
     with open(log, "w") as handle:
@@ -115,19 +111,8 @@ def run_model(folder, frames, seed):
     frames_path = folder / "model_dc_frames.txt"
     frames_path.write_text("".join(f"{vin:.9e} {full}\n" for vin, full, _, _ in frames))
 
-    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    image = folder / "tb_model_dc.vvp"
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "tb_model_dc", "-o", str(image),
-               str(ROOT / "model/tb_model_dc.sv"), str(ROOT / "model/ashkip_model.sv"),
-               str(ROOT / "rtl/ashkip_ctrl.sv"), str(cells / "primitives.v"), str(cells / "sky130_fd_sc_hd.v")]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasurementError("iverilog failed: " + result.stderr[-2000:])
-    command = ["vvp", "-n", str(image), f"+params={parameters_path}", f"+frames={frames_path}", f"+seed={seed}"]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / "tb_model_dc.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "tb_model_dc: frames complete" not in result.stdout:
-        raise MeasurementError("model run failed, see tb_model_dc.log: " + (result.stdout + result.stderr)[-1000:])
+    model.icarus(folder, "tb_model_dc", [f"+params={parameters_path}", f"+frames={frames_path}", f"+seed={seed}"],
+                 "tb_model_dc: frames complete")
     return read_results(folder / "model_dc_codes.txt", len(frames)), parameters
 
 
