@@ -162,3 +162,14 @@ runs of the schematic at tt unless a line says otherwise.
   budget. The NMOS devices of `top_reset` are lvt because a standard-threshold NMOS has
   almost no overdrive at 0.75 V at ss_cold, so a cure means a longer lvt device or another
   reset arrangement, and neither has been tried.
+
+## Simulation: mid-code decisions misread at ff_hot
+
+- Seen: at ff_hot the `dc` and `conv` benches in CI read some mid-code inputs one code off, in
+  both directions and both modes, and model_match read 1 LSB there.
+- Cause: `set xtrtol=7` in the co-simulated decks steps the comparator's regeneration so coarsely
+  that the latch can settle on the wrong side of a 0.5 LSB input. With ngspice's own truncation
+  tolerance, or reltol 1e-4, every decision of the same run was right and every code exact
+  (Review runs, Comparator decisions at ff_hot).
+- Fix: none in CI, where the tighter setting costs about 40 % more CPU in every co-simulated run.
+  The ff_hot figures of those benches carry the error, and the README and the datasheet say so.
