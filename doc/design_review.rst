@@ -126,10 +126,13 @@ fix it. The last column names the test or run that covers the finding.
        ss_cold. The lost cycle was an error of the step control: with a 10 ns step ceiling a
        counter flip-flop's output moved while its clock and inputs were steady, and with a 1 ns
        ceiling (setting C) both transistor-view stimuli ran whole at tt with every frame 12
-       cycles long. The independent setting B (sparse solver, trapezoidal integration, reltol
-       1e-4, 0.2 ns ceiling) ran two frames of the pre-layout version, and its runs past the
-       edges in question did not end in 4.1 hours of CPU, so the case stays in signoff/pending
-       (Control views and reference runs, Frame length in the transistor view).
+       cycles long. Settings D and E (trapezoidal integration, reltol 1e-4, default chgtol,
+       1 ns ceiling; sparse solver and KLU) ran the first three frames of the comparison
+       stimulus and the first four of the dacforce stimulus at tt, past both edges in question,
+       and counted every cycle, with no reading differing from the co-simulated view over the
+       three comparison frames (Control views and reference runs, Frame length in the
+       transistor view). Setting B (0.2 ns ceiling) did not end in 4.1 hours of CPU and was
+       stopped.
    * - R14
      - The power run in the transistor view cannot start before the extraction of the drawn
        array, which puts CI's critical path past 30 minutes.

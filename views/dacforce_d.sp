@@ -1,0 +1,33 @@
+ashkip dacforce, control as kit transistors, setting D: sparse, trapezoidal, reltol 1e-4, 1 ns ceiling
+.include ../spice/ashkip.spice
+.include ../spice/core.spice
+.include ../spice/wireloads.spice
+.include ../build/ctrl/ashkip_ctrl.spice
+.include ../benches/converter.spice
+
+* code bits and input halves, written by ashkip_meas.stimulus
+.include ../build/stim/dacforce.spice
+
+vfull full_in 0 0
+vforce force_in 0 {vdd}
+
+.control
+set num_threads=1
+
+* Method, reltol, chgtol (default) and solver differ from settings A and C; the ceiling is setting C's.
+* Only the first four frames are run, which hold the edges where setting A lost a count.
+option sparse
+option reltol=1e-4
+option method=trap
+save v(inp_in) v(inn_in) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.trk) v(cmp_out)
++ v(xdut.xctrl.cycle_0) v(xdut.xctrl.cycle_1) v(xdut.xctrl.cycle_2) v(xdut.xctrl.cycle_3)
+tran 1n 40.5u 0 1n
+rusage trantime tranpoints
+linearize
+let vdiff = v(inp_in) - v(inn_in)
+let topdiff = v(xdut.xcore.topn) - v(xdut.xcore.topp)
+wrdata dacforce.txt vdiff topdiff v(xdut.trk) v(cmp_out)
+wrdata counter.txt v(xdut.trk) v(xdut.xctrl.cycle_0) v(xdut.xctrl.cycle_1) v(xdut.xctrl.cycle_2)
++ v(xdut.xctrl.cycle_3)
+.endc
+.end

@@ -1,0 +1,31 @@
+ashkip gates, control as kit transistors, setting D: sparse, trapezoidal, reltol 1e-4, 1 ns ceiling
+.include ../spice/ashkip.spice
+.include ../spice/core.spice
+.include ../spice/wireloads.spice
+.include ../build/ctrl/ashkip_ctrl.spice
+.include ../benches/converter.spice
+
+* inputs, FULL, DACFORCE and code bits, written by ashkip_meas.views
+.include ../build/views/gates.spice
+
+.control
+set num_threads=1
+
+* Method, reltol, chgtol (default) and solver differ from settings A and C; the ceiling is setting C's.
+* Only the first three frames are run, which hold the edges where setting A lost a count.
+option sparse
+option reltol=1e-4
+option method=trap
+save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(cmp_out) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
++ v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
++ v(xdut.xctrl.cycle_0) v(xdut.xctrl.cycle_1) v(xdut.xctrl.cycle_2) v(xdut.xctrl.cycle_3)
+tran 1n 31u 0 1n
+rusage trantime tranpoints
+linearize
+let vdiff = v(inp_in) - v(inn_in)
+wrdata gates.txt vdiff v(xdut.trk) v(eoc) v(win) v(cmp_out) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
++ v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+wrdata counter.txt v(xdut.trk) v(xdut.xctrl.cycle_0) v(xdut.xctrl.cycle_1) v(xdut.xctrl.cycle_2)
++ v(xdut.xctrl.cycle_3)
+.endc
+.end

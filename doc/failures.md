@@ -68,9 +68,11 @@ runs of the schematic at tt unless a line says otherwise.
   flip-flop's storage node jump between two time points. With the ceiling cut to 1 ns (setting
   C) both stimuli ran whole with every frame 12 cycles long, and the view comparison at tt then
   read no difference in 98 readings (Control views and reference runs, Frame length in the
-  transistor view). Setting C differs from setting A in its ceiling alone. The independent
-  setting B has not run past those edges, because its runs did not end in 4.1 hours of CPU, so
-  the case stays listed in signoff/pending.
+  transistor view). Setting C differs from setting A in its ceiling alone, so two settings
+  that differ from it in integration method, reltol and chgtol (trapezoidal, 1e-4, default;
+  settings D and E, on the sparse solver and on KLU) were run past both edges with the same
+  1 ns ceiling, and counted every cycle. An earlier try with a 0.2 ns ceiling (setting B) did
+  not end in 4.1 hours of CPU and was stopped.
 - Fix: the transistor-view reference runs (`make sim-gates`) use setting C, at about twice the
   CPU of setting A. The `power` bench keeps setting A for its two frames after reset, where
   every run so far has counted correctly, and its post refuses any frame that is not 12 cycles

@@ -24,15 +24,19 @@ each table names the version that it ran on.
 | view | deck settings | CPU a frame, tt | CPU a frame, ss_cold |
 |---|---|---|---|
 | transistor, setting A | KLU, Gear, reltol 1e-3, chgtol 1e-16, 10 ns step ceiling | 382 s | 399 s |
-| transistor, setting C | setting A with a 1 ns step ceiling | 755 s | not run |
+| transistor, setting C | setting A with a 1 ns step ceiling | 755 s | 820 s |
 | transistor, setting B | sparse, trapezoidal, reltol 1e-4, default chgtol, 0.2 ns step ceiling | about 3,500 s | not run |
+| transistor, setting D | sparse, trapezoidal, reltol 1e-4, default chgtol, 1 ns step ceiling | 1,386 s | not run |
+| transistor, setting E | KLU, trapezoidal, reltol 1e-4, default chgtol, 1 ns step ceiling | 707 to 725 s | not run |
 | co-simulated | KLU, Gear, reltol 1e-3, 10 ns step ceiling, `set xtrtol=7` | 36 s | 27 s |
 
 CPU is the user and system time of the whole `signoff sim` call (netlist expansion and the
 measurement included) over the frames simulated, taken with /usr/bin/time while other
 simulations shared the machine. The setting A, setting C and co-simulated figures come from the
-`gates` runs below (8.2 frames, 6,201 s for setting C), and setting B from `dacforce_b` on the
-pre-layout version (7,786 s for 2.2 frames).
+`gates` runs below (8.2 frames, 6,201 s for setting C at tt and 6,727 s at ss_cold), setting B from `dacforce_b` on the
+pre-layout version (7,786 s for 2.2 frames), and settings D and E from their `gates` runs
+(3.2 frames, 4,469 s and 2,278 s) and `dacforce` runs (4.2 frames, 5,837 s and 3,052 s), made
+four at a time with a fifth run on the machine.
 
 ## Cycle-by-cycle comparison
 
@@ -68,13 +72,15 @@ transistor view, reads the cycle counter (next section).
 | ss_cold | drawn, first, setting A | current | 98 | 0 | 0 LSB | 0 of 20 |
 | tt | current, setting A | current | refused | | | |
 | tt | current, setting C | current | 98 | 0 | 0 LSB | 0 of 20 |
+| ss_cold | current, setting C | current | 98 | 0 | 0 LSB | 0 of 20 |
 
 Both views gave codes 301, 722, 1018, 1018, 5 and 5 (modes F F F W F W) wherever a record was
-accepted. The ss_cold pair ran on two versions that differ in the PMOS of `top_reset` only,
-because that cell changed between the two runs. The setting A run of the current version at tt
+accepted. The first ss_cold pair ran on two versions that differ in the PMOS of `top_reset`
+only, because that cell changed between the two runs; the setting C pair at ss_cold ran both
+views on the current version. The setting A run of the current version at tt
 lost a count in frame 2, so its record was refused (next section). The setting C run of the same
 version and stimulus counted every cycle and read the same as the co-simulated view at all 98
-readings. The comparison was not repeated at ss_cold with setting C.
+readings, and so did the setting C run of the current version at ss_cold.
 
 ## Frame length in the transistor view
 
@@ -89,6 +95,8 @@ moves at a falling edge, shows as a reading that differs from the cycle's number
 | A | KLU | Gear | 1e-3 | 1e-16 | 10 ns |
 | C | KLU | Gear | 1e-3 | 1e-16 | 1 ns |
 | B | sparse | trapezoidal | 1e-4 | 1e-14 (default) | 0.2 ns |
+| D | sparse | trapezoidal | 1e-4 | 1e-14 (default) | 1 ns |
+| E | KLU | trapezoidal | 1e-4 | 1e-14 (default) | 1 ns |
 
 | run | setting | corner | version | frames checked | result |
 |---|---|---|---|---|---|
@@ -98,9 +106,14 @@ moves at a falling edge, shows as a reading that differs from the cycle's number
 | `dacforce_a` | A | tt | current | 8 | frame 3 lasts 13 cycles: count 5 held at the edge at 34.055 us |
 | `gates_c` | C | tt | current | 8 | every frame 12 cycles |
 | `dacforce_c` | C | tt | current | 8 | every frame 12 cycles |
+| `gates_c` | C | ss_cold | current | 8 | every frame 12 cycles |
 | `dacforce_b`, first two frames | B | tt | pre-layout | 2 | every frame 12 cycles |
 | `gates_b`, first three frames | B | tt | current | 3 | not finished: stopped after 4.1 hours of CPU |
 | `dacforce_b`, first four frames | B | tt | current | 4 | not finished: stopped after 4.1 hours of CPU |
+| `gates_d`, first three frames | D | tt | current | 3 | every frame 12 cycles |
+| `dacforce_d`, first four frames | D | tt | current | 4 | every frame 12 cycles |
+| `gates_e`, first three frames | E | tt | current | 3 | every frame 12 cycles |
+| `dacforce_e`, first four frames | E | tt | current | 4 | every frame 12 cycles |
 
 Setting A lost a count in both transistor-view runs of the current version at tt. The dacforce
 case was run again with CLK, the control's main clock (the output of `main_gate`) and the counter
@@ -131,8 +144,26 @@ where setting A lost its count. Its two pre-layout dacforce frames gave all twen
 decisions as expected, and the flip of code 128 interpolated from the top plates lies 0.02 LSB
 from the ideal before any offset is removed. On the current version the runs over three and
 four frames had not ended after 4.1 hours of CPU each and were stopped, so no record of setting
-B covers an edge at which setting A lost its count. Only setting C, which differs from setting A
-in its step ceiling alone, has run those edges.
+B covers an edge at which setting A lost its count.
+
+Settings D and E take setting B's integration method, reltol and chgtol with setting C's 1 ns
+ceiling, D on the sparse solver and E on KLU. They share with setting C only the ceiling (and E
+the solver), so a count that holds under C, D and E does not rest on Gear integration, on
+chgtol 1e-16 or on the looser reltol. Each ran the first three frames of the comparison stimulus
+and the first four of the dacforce stimulus on the current version at tt, which hold both edges
+where setting A lost its count (21.234 us and 34.055 us). All four runs counted every cycle, and
+at both edges the counter stepped from 1 to 2 and from 5 to 6 within the 4 ns after the edge, as
+in setting C. The 38 readings of the three comparison frames (the reset state and 37 cycles)
+were the same in D, in E and in the co-simulated run at tt (`python3 -m ashkip_meas.views
+compare ... --frames 3`, 0 differing in each). So the count of the transistor view holds under
+three settings that differ in integration, tolerances and solver, all with a 1 ns step
+ceiling, and the lost count of setting A is an error of its 10 ns ceiling.
+
+The DC operating point at the start of these runs differs between the solvers. An operating
+point of the comparison deck alone, once with each solver, left the comparator's latch and the
+bench's output-load flip-flops at their metastable midpoints with the sparse solver, and at a
+rail (or a different midpoint) with KLU. No node of the control differed by more than 50 mV, and
+the readings of D and E agree from the reset state on.
 
 ## Input step across the frame
 
@@ -191,5 +222,5 @@ codes of the sampled input. The run took 381 s of CPU for 10.2 frames.
 - The step sweep was first started before the array was drawn. Its runs after the gate netlist
   was rebuilt stopped at scripts/check_cosim.sh because the Icarus image was older than the
   netlist, and the whole sweep was repeated after `make ctrl`.
-- Not run: the step sweep at tt on the current version, a transistor run at ss_cold on the
-  current version, and setting B at ss_cold.
+- Not run: the step sweep at tt on the current version, the dacforce stimulus in the
+  transistor view at ss_cold on the current version, and settings B, D and E at ss_cold.
