@@ -31,9 +31,10 @@ fix it. The last column names the test or run that covers the finding.
      - A frame was timed at tt before the counts were fixed (see the README). The whole-converter
        benches run the co-simulated control (R11), the ``dnl`` bench runs on the core alone at
        two frames a sample, and long records go to the model.
-     - The CI wall time and each bench's run time in the README: 35 minutes 25 seconds on a
-       clean clone with two other simulations sharing the machine, so the 30-minute aim was not
-       shown here. The longest run, ``power``, starts behind ``dc`` and the ``dnl`` samples.
+     - The CI wall time and each bench's run time in the README: 1,205 s (20 minutes 5 seconds)
+       on a clean clone with nothing else on the machine, and 35 minutes 25 seconds on an
+       earlier run with two other simulations sharing it. The longest run, ``power`` (791 s),
+       starts behind ``dc``, the ``dnl`` samples and ``comp_noise`` and ends last.
    * - R3
      - A threshold bracketed at 2 LSB is lost to a 3 mV comparator offset in most 20-sample runs.
      - a bench can't measure

@@ -164,28 +164,32 @@ that the tools are there and runs `make test`.
 
 ## Run time
 
-`.ci/run` took 35 minutes 25 seconds of wall time on a clean clone on 8 cores (188 minutes of
-CPU), of which `make test` took 2,122 s. Two other ngspice runs shared the machine throughout,
-with a load of about 10 on the 8 cores, so the figures below are upper bounds. The aim of
-30 minutes was therefore not shown on this machine. The two sign-off configurations run side by
-side, and `signoff run signoff/ashkip.toml` sets the time. It queues the runs in the order of
-the locked rows, so `power`, the longest run, waits behind `dc` and the 20 `dnl` samples and
-started 569 s into the sign-off. It then ran 1,325 s and ended last, 1,894 s in, while every other
-run had ended by 1,837 s. In an earlier CI run, with less other work on the machine, `power`
-took 957 s, and at that speed this run would have ended about 6 minutes sooner, near 29 minutes.
+`.ci/run` took 1,205 s (20 minutes 5 seconds) of wall time on a clean clone with an empty HOME
+on 8 cores, with nothing else running on the machine. The first 99 s build the netlists, the
+control and the array and run pytest. The two sign-off configurations then run side by side, and
+`signoff run signoff/ashkip.toml` sets the time: its spec check took 1,030 s and its planted
+faults 79 s. It queues the runs in the order of the locked rows, so `power`, the longest run,
+waits behind `dc`, the 20 `dnl` samples and `comp_noise`. It started 238 s into the sign-off,
+ran 791 s and ended last. The times below are wall times of that run, taken from the files of
+each run folder; CPU time was not measured in it.
 
 | bench | runs | frames a run | wall time a run | per frame |
 |---|---|---|---|---|
-| `power` (transistor view) | 1 | 2 | 1,325 s | 663 s |
-| `conv` (co-simulated) | 3 | 13 | 776 to 799 s | 60 to 61 s |
-| `dc` (co-simulated) | 3 | 10 | 665 to 699 s | 67 to 70 s |
-| `dacforce` (co-simulated) | 3 | 9 | 620 to 671 s | 69 to 75 s |
-| `model_dc` (co-simulated, then the model) | 3 | 10 | 598 to 717 s | |
-| `model` (block runs, then the model) | 6 | | 121 to 154 s | |
-| `dnl` (core alone, mismatch) | 20 | 2 | 107 to 195 s | |
-| `flow` (OpenROAD, 2 threads) | 1 | | 254 s | |
-| `comp_noise` | 3 | | 16 to 17 s | |
-| `logic` (Icarus) | 1 | | 13 s | |
+| `power` (transistor view) | 1 | 2 | 791 s | 396 s |
+| `conv` (co-simulated) | 3 | 13 | 377 to 397 s | 29 to 31 s |
+| `dc` (co-simulated) | 3 | 10 | 305 to 333 s | 31 to 33 s |
+| `dacforce` (co-simulated) | 3 | 9 | 278 to 311 s | 31 to 35 s |
+| `model_dc` (co-simulated, then the model) | 3 | 10 | 351 to 365 s | |
+| `model` (block runs, then the model) | 6 | | 77 to 84 s | |
+| `dnl` (core alone, mismatch) | 20 | 2 | 47 to 69 s | |
+| `flow` (OpenROAD, 2 threads) | 1 | | 130 s | |
+| `comp_noise` | 3 | | 11 to 12 s | |
+| `logic` (Icarus) | 1 | | 7 s | |
+
+An earlier clean-clone run of `.ci/run`, on a version with the same circuits, decks and limits,
+took 35 minutes 25 seconds while two
+other ngspice runs shared the machine with a load of about 10; there `power` ran 1,325 s and
+started 569 s in. So the margin under 30 minutes depends on the machine being free.
 
 On a quieter machine, with about four runs sharing it, one co-simulated frame at tt took 29 s of
 CPU in `dc` (10 frames in 288 s) and 32 s in `conv`, against about 380 s in the transistor view
