@@ -33,10 +33,10 @@ each table names the version that it ran on.
 CPU is the user and system time of the whole `signoff sim` call (netlist expansion and the
 measurement included) over the frames simulated, taken with /usr/bin/time while other
 simulations shared the machine. The setting A, setting C and co-simulated figures come from the
-`gates` runs below (8.2 frames, 6,201 s for setting C at tt and 6,727 s at ss_cold), setting B from `dacforce_b` on the
-pre-layout version (7,786 s for 2.2 frames), and settings D and E from their `gates` runs
-(3.2 frames, 4,469 s and 2,278 s) and `dacforce` runs (4.2 frames, 5,837 s and 3,052 s), made
-four at a time with a fifth run on the machine.
+`gates` runs below (8.2 frames, 6,201 s for setting C at tt and 6,727 s at ss_cold), setting B
+from `dacforce_b` on the pre-layout version (7,786 s for 2.2 frames), and settings D and E from
+their `gates` runs (3.2 frames, 4,469 s and 2,278 s) and `dacforce` runs (4.2 frames, 5,837 s
+and 3,052 s). The D and E runs and the setting C run at ss_cold ran side by side, five at once.
 
 ## Cycle-by-cycle comparison
 
@@ -152,8 +152,8 @@ the solver), so a count that holds under C, D and E does not rest on Gear integr
 chgtol 1e-16 or on the looser reltol. Each ran the first three frames of the comparison stimulus
 and the first four of the dacforce stimulus on the current version at tt, which hold both edges
 where setting A lost its count (21.234 us and 34.055 us). All four runs counted every cycle, and
-at both edges the counter stepped from 1 to 2 and from 5 to 6 within the 4 ns after the edge, as
-in setting C. The 38 readings of the three comparison frames (the reset state and 37 cycles)
+at both edges the counter read 2 (after 1) and 6 (after 5) at the first 4 ns reading after the
+edge. The 38 readings of the three comparison frames (the reset state and 37 cycles)
 were the same in D, in E and in the co-simulated run at tt (`python3 -m ashkip_meas.views
 compare ... --frames 3`, 0 differing in each). So the count of the transistor view holds under
 three settings that differ in integration, tolerances and solver, all with a 1 ns step
