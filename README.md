@@ -187,9 +187,8 @@ each run folder; CPU time was not measured in it.
 | `logic` (Icarus) | 1 | | 7 s | |
 
 An earlier clean-clone run of `.ci/run`, on a version with the same circuits, decks and limits,
-took 35 minutes 25 seconds while two
-other ngspice runs shared the machine with a load of about 10; there `power` ran 1,325 s and
-started 569 s in. So the margin under 30 minutes depends on the machine being free.
+took 35 minutes 25 seconds while two other ngspice runs shared the machine with a load of about
+10; there `power` ran 1,325 s and started 569 s in. So the margin under 30 minutes depends on the machine being free.
 
 On a quieter machine, with about four runs sharing it, one co-simulated frame at tt took 29 s of
 CPU in `dc` (10 frames in 288 s) and 32 s in `conv`, against about 380 s in the transistor view
