@@ -17,7 +17,7 @@ NAMES = conversion.NAMES + ["full"]
 
 
 def inlined(path, root):
-    """A project SPICE file with its own includes inlined and $ROOT replaced, as signoff does for a deck."""
+    """A project SPICE file with its own includes inlined and $ROOT replaced by root."""
     lines = []
     for line in Path(path).read_text().splitlines():
         match = re.match(r"\.include\s+(\S+)\s*$", line, re.IGNORECASE)
@@ -54,7 +54,9 @@ def run_transistors(folder):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasurementError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
-    text = transistor_deck(DC_DECK, header, netlist, "kit_cells_dc.spice")
+    # ngspice lowercases the Icarus image's path in the d_cosim .model line, so $ROOT becomes the
+    # root as seen from the run folder (dots only): an absolute path with capitals names no file
+    text = transistor_deck(DC_DECK, header, netlist, "kit_cells_dc.spice", root=os.path.relpath(ROOT, folder))
     (folder / "kit_cells_dc.spice").write_text(model.kit_cells([text]))
     deck = folder / "model_dc_transistors.sp"
     deck.write_text(text)

@@ -39,6 +39,14 @@ def test_deck_without_its_save_line_fails(tmp_path):
         model_dc.transistor_deck(tmp_path / "deck.sp", "h", "n", "k")
 
 
+def test_project_dc_deck_names_the_image_from_the_run_folder():
+    # the run folder lies inside the project, so the image's path holds no capitals to lose
+    folder = model_dc.ROOT / "build" / "Run" / "tt"
+    text = model_dc.transistor_deck(model_dc.DC_DECK, "h", "n", "k",
+                                    root=model_dc.os.path.relpath(model_dc.ROOT, folder))
+    assert 'sim_args=["../../../build/ctrl/ashkip_ctrl_cosim"]' in text
+
+
 def test_project_dc_deck_converts():
     text = model_dc.transistor_deck(model_dc.DC_DECK, "h", "n", "k")
     assert "$ROOT" not in text

@@ -120,6 +120,28 @@ runs of the schematic at tt unless a line says otherwise.
   the control now comes 10 ns after its clock edge, which the 400 ns half cycle absorbs. A
   bench with a longer step ceiling must raise the delay with it.
 
+## model_dc: the Icarus image not found in a clone path with capitals
+
+- Seen: in a clean-clone CI run from a folder made by `mktemp -d` (a path with capital
+  letters), all three `model_dc` runs failed. At ss_cold and ff_hot the transistor run printed
+  "/tmp/tmp.hr0tgkckam/main/build/ctrl/ashkip_ctrl_cosim: Unable to open input file" and gave 0
+  of its 10 results. At tt the run printed its first "Reference value : 0" and then used no
+  more CPU for 25 minutes, until it was ended by its id. Every bench that `signoff` runs
+  itself converted normally in the same CI.
+- Cause: `model_dc` writes its own transistor deck and replaced `$ROOT` in the d_cosim
+  `.model` line with the absolute project path. ngspice lowercases that line, so with capitals
+  in the path the image named no file, the Icarus simulation held no design and ended at time 0,
+  and the control never moved. `signoff` copies the image into each run folder under a
+  lowercase name, so its own decks never met this. The hang at tt came from the same start:
+  both of ngspice's threads waited on a condition variable in the Icarus shim (ivlng.so),
+  ngspice in `cr_yield_to_sim` under `step` and the Icarus thread in `run_vvp` after its
+  simulation had ended. The first 0.5 us of that deck, started 480 times twelve at a time on the
+  8 cores, hung 10 times with the path that names no file, and 0 times with the image found (and
+  0 in 600 starts six at a time with the path that names no file).
+- Fix: `model_dc` replaces `$ROOT` with the project root as seen from its run folder
+  (`../../../../../..`, dots only), and a pytest test checks the image's path in the deck. The
+  earlier clean-clone CI runs had used folders with lowercase paths only.
+
 ## Top-plate reset: lvt PMOS leaking at 125 C and low supply
 
 - Seen: at the crossing of ff transistors with a 1.62 V supply at 125 C (`make crossings`,
