@@ -188,7 +188,9 @@ each run folder; CPU time was not measured in it.
 
 An earlier clean-clone run of `.ci/run`, on a version with the same circuits, decks and limits,
 took 35 minutes 25 seconds while two other ngspice runs shared the machine with a load of about
-10; there `power` ran 1,325 s and started 569 s in. So the margin under 30 minutes depends on the machine being free.
+10; there `power` ran 1,325 s and started 569 s in. So the margin under 30 minutes depends on the machine being free. A later clean-clone run, from
+a `mktemp -d` folder whose path holds capitals (Design failures, "model_dc: the Icarus image not
+found in a clone path with capitals"), took 1,255 s with the same figures.
 
 On a quieter machine, with about four runs sharing it, one co-simulated frame at tt took 29 s of
 CPU in `dc` (10 frames in 288 s) and 32 s in `conv`, against about 380 s in the transistor view
