@@ -108,6 +108,7 @@ def deck(frames, edge=1e-9):
     lines.append("vinn_pwl inn_in 0 " + stimulus.pwl([(time, minus) for time, _, minus in input_points]))
     lines.append("vfull full_in 0 " + stimulus.pwl(mode_points["full"]))
     lines.append("vforce force_in 0 " + stimulus.pwl(mode_points["force"]))
+    lines.append("vquiet quiet_in 0 0")
     return "\n".join(lines) + "\n"
 
 

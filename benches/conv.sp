@@ -23,6 +23,7 @@ vsin_n sin_n cm_in SIN(0 {-amplitude/2} {fin} 0 0 {phase})
 vstep_n inn_in sin_n PWL(0 0 {step_on} 0 {step_on+2n} {-step/2} {step_off} {-step/2} {step_off+2n} 0)
 
 vfull full_in 0 0
+vquiet quiet_in 0 0
 vforce force_in 0 0
 vcode0 code_in0 0 0
 vcode1 code_in1 0 0

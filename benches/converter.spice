@@ -28,6 +28,7 @@ vrst rst_in 0 PWL(0 0 {first_edge/2} 0 {first_edge/2+1n} {vdd})
 xbrst rst_in 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
 xbfull full_in 0 0 vbench vbench full sky130_fd_sc_hd__buf_1
 xbforce force_in 0 0 vbench vbench dacforce sky130_fd_sc_hd__buf_1
+xbquiet quiet_in 0 0 vbench vbench quiet sky130_fd_sc_hd__buf_1
 xbcode0 code_in0 0 0 vbench vbench dac_code0 sky130_fd_sc_hd__buf_1
 xbcode1 code_in1 0 0 vbench vbench dac_code1 sky130_fd_sc_hd__buf_1
 xbcode2 code_in2 0 0 vbench vbench dac_code2 sky130_fd_sc_hd__buf_1
@@ -40,8 +41,8 @@ xbcode8 code_in8 0 0 vbench vbench dac_code8 sky130_fd_sc_hd__buf_1
 xbcode9 code_in9 0 0 vbench vbench dac_code9 sky130_fd_sc_hd__buf_1
 
 xdut vdda vddd 0 vrefp vrefn vcm vinp vinn clk rst_n full dacforce
-+ dac_code9 dac_code8 dac_code7 dac_code6 dac_code5 dac_code4 dac_code3 dac_code2 dac_code1 dac_code0
-+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc win cmp_out ashkip
++ dac_code9 dac_code8 dac_code7 dac_code6 dac_code5 dac_code4 dac_code3 dac_code2 dac_code1 dac_code0 quiet
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc win ovr narrow cmp_out ashkip
 
 * outputs into kit flip-flop inputs
 xload0 clk dout0 0 0 vbench vbench q0 sky130_fd_sc_hd__dfxtp_1
@@ -56,4 +57,6 @@ xload8 clk dout8 0 0 vbench vbench q8 sky130_fd_sc_hd__dfxtp_1
 xload9 clk dout9 0 0 vbench vbench q9 sky130_fd_sc_hd__dfxtp_1
 xloadeoc clk eoc 0 0 vbench vbench qeoc sky130_fd_sc_hd__dfxtp_1
 xloadwin clk win 0 0 vbench vbench qwin sky130_fd_sc_hd__dfxtp_1
+xloadovr clk ovr 0 0 vbench vbench qovr sky130_fd_sc_hd__dfxtp_1
+xloadnarrow clk narrow 0 0 vbench vbench qnarrow sky130_fd_sc_hd__dfxtp_1
 xloadcmp clk cmp_out 0 0 vbench vbench qcmp sky130_fd_sc_hd__dfxtp_1

@@ -9,6 +9,7 @@ ashkip dacforce: flip points of the carry codes 128, 256, 512 and 768 in DAC-for
 .include ../build/stim/dacforce.spice
 
 vfull full_in 0 0
+vquiet quiet_in 0 0
 vforce force_in 0 {vdd}
 
 .control

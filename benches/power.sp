@@ -10,6 +10,7 @@ vinp_dc inp_in 0 {vcm+d411}
 vinn_dc inn_in 0 {vcm-d411}
 
 vfull full_in 0 0
+vquiet quiet_in 0 0
 vforce force_in 0 0
 vcode0 code_in0 0 0
 vcode1 code_in1 0 0

@@ -10,6 +10,7 @@ module tb_model_dc;
     logic       full = 1'b0;
     logic       dacforce = 1'b0;
     logic [9:0] dac_code = 10'd0;
+    logic       quiet = 1'b0;
     logic       cmp;
     wire  [9:0] code;
     wire        trk;
@@ -18,6 +19,8 @@ module tb_model_dc;
     wire  [9:0] dout;
     wire        eoc;
     wire        win;
+    wire        ovr;
+    wire        narrow;
     wire        cmp_out;
     real        vin = 0.0;
 

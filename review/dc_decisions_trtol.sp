@@ -23,6 +23,7 @@ vinn_pwl inn_in 0 PWL(0 {vcm-d5} {move1} {vcm-d5} {move1+100n} {vcm-d301} {move2
 + {move4+100n} {vcm-d150} {move5} {vcm-d150} {move5+100n} {vcm-d860})
 
 vfull full_in 0 PWL(0 0 {full_on} 0 {full_on+1n} {vdd})
+vquiet quiet_in 0 0
 vforce force_in 0 0
 vcode0 code_in0 0 0
 vcode1 code_in1 0 0

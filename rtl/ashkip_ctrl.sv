@@ -4,6 +4,7 @@ module ashkip_ctrl (
     input  logic       full,
     input  logic       dacforce,
     input  logic [9:0] dac_code,
+    input  logic       quiet,
     input  logic       cmp,
     output logic [9:0] code,
     output logic       trk,
@@ -12,6 +13,8 @@ module ashkip_ctrl (
     output logic [9:0] dout,
     output logic       eoc,
     output logic       win,
+    output logic       ovr,
+    output logic       narrow,
     output logic       cmp_out
 );
 
@@ -20,6 +23,9 @@ module ashkip_ctrl (
     logic       windowed;
     logic       forced;
     logic       full_frame;
+    logic       narrow_frame;
+    logic       narrow_next;
+    logic [1:0] history;
     logic [5:0] window;
     logic       track_rise;
     logic       track_fall;
@@ -34,9 +40,15 @@ module ashkip_ctrl (
     logic [9:0] bit_select;
     logic [9:0] trial_select;
     logic [9:0] base;
+    logic [9:0] base_wide;
+    logic [9:0] base_narrow;
     logic [9:0] code_sar;
     logic [5:0] window_next;
     logic [9:0] code_next;
+    logic       result;
+    logic       ovr_next;
+    logic [10:0] change;
+    logic       settled;
 
     // frame counter
     assign frame_end = cycle == 4'd11;
@@ -50,20 +62,42 @@ module ashkip_ctrl (
     // mode, sampled at the start of each frame
     always_ff @(posedge main_clock or negedge rst_n)
         if (!rst_n) begin
-            active     <= 1'b0;
-            windowed   <= 1'b0;
-            forced     <= 1'b0;
-            full_frame <= 1'b0;
+            active       <= 1'b0;
+            windowed     <= 1'b0;
+            narrow_frame <= 1'b0;
+            forced       <= 1'b0;
+            full_frame   <= 1'b0;
         end else if (frame_end) begin
-            active     <= 1'b1;
-            windowed   <= active && !windowed && !forced && !full_frame && !full && !dacforce;
-            forced     <= dacforce;
-            full_frame <= full;
+            active       <= 1'b1;
+            windowed     <= active && !windowed && !forced && !full_frame && !full && !dacforce;
+            narrow_frame <= narrow_next;
+            forced       <= dacforce;
+            full_frame   <= full;
         end
 
+    // quiet history
+    // Counts the results since QUIET was last low, since reset and since a forced frame, up to
+    // two. A narrow window needs both of the last two results inside it.
+    assign result   = frame_end && active && !forced;
+    assign change   = {1'b0, code_next} - {1'b0, dout};
+    assign settled  = (change[10:2] == 9'h000 || (change[10:2] == 9'h1ff && change[1:0] != 2'd0)) &&
+                      !ovr && !ovr_next;
+
+    assign narrow_next = active && !windowed && !forced && !full_frame && !full && !dacforce &&
+                         quiet && history != 2'd0 && settled;
+
+    always_ff @(posedge main_clock or negedge rst_n)
+        if (!rst_n)
+            history <= 2'd0;
+        else if (!quiet || (frame_end && active && forced))
+            history <= 2'd0;
+        else if (result && history != 2'd2)
+            history <= history + 2'd1;
+
     // phase decode
-    assign evaluate   = active && cycle >= 4'd2 && cycle <= 4'd11 && !(windowed && cycle <= 4'd5);
-    assign standby    = windowed && cycle >= 4'd2 && cycle <= 4'd5;
+    // A 6-bit window sleeps through cycles 2 to 5, a narrow one through cycles 2 to 7.
+    assign standby    = windowed && cycle >= 4'd2 && (cycle <= 4'd5 || (narrow_frame && cycle <= 4'd7));
+    assign evaluate   = active && cycle >= 4'd2 && !standby;
     assign sar_enable = !standby;
 
     always_comb
@@ -97,8 +131,10 @@ module ashkip_ctrl (
         .GCLK(main_clock)
     );
 
-    // window base, clamp(dout - 32, 0, 960)
-    assign base = dout < 10'd32 ? 10'd0 : dout >= 10'd992 ? 10'd960 : dout - 10'd32;
+    // window bases, clamp(dout - 32, 0, 960) and clamp(dout - 8, 0, 1008)
+    assign base_wide   = dout < 10'd32 ? 10'd0 : dout >= 10'd992 ? 10'd960 : dout - 10'd32;
+    assign base_narrow = dout < 10'd8 ? 10'd0 : dout >= 10'd1016 ? 10'd1008 : dout - 10'd8;
+    assign base        = narrow_frame ? base_narrow : base_wide;
 
     // successive approximation
     always_comb begin
@@ -118,7 +154,7 @@ module ashkip_ctrl (
         end
         if (cycle == 4'd1) begin
             code_sar    = 10'b1000000000;
-            window_next = 6'b100000;
+            window_next = narrow_frame ? 6'b001000 : 6'b100000;
         end
     end
 
@@ -139,6 +175,10 @@ module ashkip_ctrl (
             window <= window_next;
         end
 
+    // every window decision the same way, so the input may lie beyond the window
+    assign ovr_next = windowed && (narrow_frame ? window_next[3:0] == 4'hf || window_next[3:0] == 4'h0
+                                                : window_next == 6'h3f || window_next == 6'h00);
+
     // decision and result
     always_ff @(posedge main_clock or negedge rst_n)
         if (!rst_n)
@@ -148,14 +188,18 @@ module ashkip_ctrl (
 
     always_ff @(posedge main_clock or negedge rst_n)
         if (!rst_n) begin
-            dout <= 10'd0;
-            eoc  <= 1'b0;
-            win  <= 1'b0;
+            dout   <= 10'd0;
+            eoc    <= 1'b0;
+            win    <= 1'b0;
+            ovr    <= 1'b0;
+            narrow <= 1'b0;
         end else begin
-            eoc <= frame_end && active && !forced;
-            if (frame_end && active && !forced) begin
-                dout <= code_next;
-                win  <= windowed;
+            eoc <= result;
+            if (result) begin
+                dout   <= code_next;
+                win    <= windowed;
+                ovr    <= ovr_next;
+                narrow <= narrow_frame;
             end
         end
 

@@ -11,6 +11,7 @@ module tb_ashkip_ctrl;
     logic       full = 1'b0;
     logic       dacforce = 1'b0;
     logic [9:0] dac_code = 10'd0;
+    logic       quiet = 1'b0;
     logic       cmp;
     wire  [9:0] code;
     wire        trk;
@@ -19,6 +20,8 @@ module tb_ashkip_ctrl;
     wire  [9:0] dout;
     wire        eoc;
     wire        win;
+    wire        ovr;
+    wire        narrow;
     wire        cmp_out;
 
     ashkip_ctrl dut (.*);

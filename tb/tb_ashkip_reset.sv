@@ -9,6 +9,7 @@ module tb_ashkip_reset;
     logic       full = 1'bx;
     logic       dacforce = 1'bx;
     logic [9:0] dac_code = 'x;
+    logic       quiet = 'x;
     logic       cmp = 1'bx;
     wire  [9:0] code;
     wire        trk;
@@ -17,6 +18,8 @@ module tb_ashkip_reset;
     wire  [9:0] dout;
     wire        eoc;
     wire        win;
+    wire        ovr;
+    wire        narrow;
     wire        cmp_out;
 
     ashkip_ctrl dut (.*);
@@ -30,13 +33,13 @@ module tb_ashkip_reset;
     end
 
     // outputs unknown at any check from the second edge in reset on
-    logic [25:0] unknown_mask = '0;
+    logic [27:0] unknown_mask = '0;
     bit checking = 1'b0;
 
     task automatic note_unknown();
-        logic [25:0] outputs;
-        outputs = {code, trk, hold, cmp_clk, dout, eoc, win, cmp_out};
-        for (int i = 0; i < 26; i++)
+        logic [27:0] outputs;
+        outputs = {code, trk, hold, cmp_clk, dout, eoc, win, ovr, narrow, cmp_out};
+        for (int i = 0; i < 28; i++)
             if ($isunknown(outputs[i]))
                 unknown_mask[i] = 1'b1;
     endtask
@@ -55,6 +58,7 @@ module tb_ashkip_reset;
         full = 1'b0;
         dacforce = 1'b0;
         dac_code = 10'd0;
+        quiet = 1'b1;
         #200;
         clk = 1'b0;
         fork
@@ -69,13 +73,13 @@ module tb_ashkip_reset;
         @(negedge clk);
         rst_n = 1'b1;
 
-        // a full and a windowed conversion and the start of the next
-        repeat (30)
+        // full, 6-bit windowed, full and narrow conversions and the start of the next
+        repeat (54)
             @(posedge clk);
         #2;
         checking = 1'b0;
 
-        for (int i = 0; i < 26; i++)
+        for (int i = 0; i < 28; i++)
             if (unknown_mask[i])
                 $display("output bit %0d unknown after reset", i);
         $display("unknown_outputs = %0d", $countones(unknown_mask));

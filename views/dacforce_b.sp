@@ -9,6 +9,7 @@ ashkip dacforce, control as kit transistors, setting B: sparse, trapezoidal, rel
 .include ../build/stim/dacforce.spice
 
 vfull full_in 0 0
+vquiet quiet_in 0 0
 vforce force_in 0 {vdd}
 
 .control

@@ -9,6 +9,7 @@ ashkip dacforce, control as kit transistors, setting E: KLU, trapezoidal, reltol
 .include ../build/stim/dacforce.spice
 
 vfull full_in 0 0
+vquiet quiet_in 0 0
 vforce force_in 0 {vdd}
 
 .control

@@ -16,6 +16,7 @@ vinp_pwl inp_in 0 PWL(0 {vcm+from_half} {step_at} {vcm+from_half} {step_at+2n} {
 vinn_pwl inn_in 0 PWL(0 {vcm-from_half} {step_at} {vcm-from_half} {step_at+2n} {vcm-to_half})
 
 vfull full_in 0 0
+vquiet quiet_in 0 0
 vforce force_in 0 0
 vcode0 code_in0 0 0
 vcode1 code_in1 0 0
