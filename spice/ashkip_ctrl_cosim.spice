@@ -45,7 +45,7 @@ actrl [clk_d rst_n_d full_d dacforce_d dac_code9_d dac_code8_d dac_code7_d dac_c
 * output bridges at the corner's supply
 aout [code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trk_d hold_d
 + cmp_clk_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d eoc_d win_d
-+ cmp_out_d]
++ ovr_d narrow_d cmp_out_d]
 + [code9_a code8_a code7_a code6_a code5_a code4_a code3_a code2_a code1_a code0_a trk_a hold_a cmp_clk_a
 + dout9_a dout8_a dout7_a dout6_a dout5_a dout4_a dout3_a dout2_a dout1_a dout0_a eoc_a win_a ovr_a narrow_a
 + cmp_out_a]
