@@ -25,7 +25,8 @@ module ashkip_ctrl (
     logic       full_frame;
     logic       narrow_frame;
     logic       narrow_next;
-    logic [1:0] history;
+    logic       windowed_next;
+    logic       history;
     logic [5:0] window;
     logic       track_rise;
     logic       track_fall;
@@ -40,14 +41,14 @@ module ashkip_ctrl (
     logic [9:0] bit_select;
     logic [9:0] trial_select;
     logic [9:0] base;
-    logic [9:0] base_wide;
-    logic [9:0] base_narrow;
+    logic [10:0] base_raw;
     logic [9:0] code_sar;
     logic [5:0] window_next;
     logic [9:0] code_next;
     logic       result;
     logic       ovr_next;
-    logic [10:0] change;
+    logic signed [2:0] distance;
+    logic signed [4:0] distance_next;
     logic       settled;
 
     // frame counter
@@ -69,30 +70,50 @@ module ashkip_ctrl (
             full_frame   <= 1'b0;
         end else if (frame_end) begin
             active       <= 1'b1;
-            windowed     <= active && !windowed && !forced && !full_frame && !full && !dacforce;
+            windowed     <= windowed_next;
             narrow_frame <= narrow_next;
             forced       <= dacforce;
             full_frame   <= full;
         end
 
     // quiet history
-    // Counts the results since QUIET was last low, since reset and since a forced frame, up to
-    // two. A narrow window needs both of the last two results inside it.
-    assign result   = frame_end && active && !forced;
-    assign change   = {1'b0, code_next} - {1'b0, dout};
-    assign settled  = (change[10:2] == 9'h000 || (change[10:2] == 9'h1ff && change[1:0] != 2'd0)) &&
-                      !ovr && !ovr_next;
-
-    assign narrow_next = active && !windowed && !forced && !full_frame && !full && !dacforce &&
-                         quiet && history != 2'd0 && settled;
+    // A narrow window needs the last two results within 3 LSB of each other. The result before
+    // the one that is finishing must come after the last clear, which QUIET low, reset and a
+    // forced frame make.
+    assign result = frame_end && active && !forced;
 
     always_ff @(posedge main_clock or negedge rst_n)
         if (!rst_n)
-            history <= 2'd0;
+            history <= 1'b0;
         else if (!quiet || (frame_end && active && forced))
-            history <= 2'd0;
-        else if (result && history != 2'd2)
-            history <= history + 2'd1;
+            history <= 1'b0;
+        else if (result)
+            history <= 1'b1;
+
+    // The distance of a full conversion's result from dout is followed bit by bit as it decides,
+    // saturated at +-3, because from 2 with two bits left it can no longer come back within 3.
+    assign distance_next = 5'sd2 * distance + $signed({4'd0, cmp}) - $signed({4'd0, |(bit_select & dout)});
+
+    always_ff @(posedge main_clock or negedge rst_n)
+        if (!rst_n)
+            distance <= 3'sd0;
+        else if (cycle == 4'd1)
+            distance <= 3'sd0;
+        else if (evaluate)
+            distance <= distance_next > 5'sd3 ? 3'sd3 : distance_next < -5'sd3 ? -3'sd3 : distance_next[2:0];
+
+    assign settled = distance_next <= 5'sd3 && distance_next >= -5'sd3 && !ovr;
+
+    assign windowed_next = active && !windowed && !forced && !full_frame && !full && !dacforce;
+    assign narrow_next   = windowed_next && quiet && history && settled;
+
+    always_ff @(posedge main_clock or negedge rst_n)
+        if (!rst_n)
+            history <= 1'b0;
+        else if (!quiet || (frame_end && active && forced))
+            history <= 1'b0;
+        else if (result)
+            history <= 1'b1;
 
     // phase decode
     // A 6-bit window sleeps through cycles 2 to 5, a narrow one through cycles 2 to 7.
@@ -131,10 +152,13 @@ module ashkip_ctrl (
         .GCLK(main_clock)
     );
 
-    // window bases, clamp(dout - 32, 0, 960) and clamp(dout - 8, 0, 1008)
-    assign base_wide   = dout < 10'd32 ? 10'd0 : dout >= 10'd992 ? 10'd960 : dout - 10'd32;
-    assign base_narrow = dout < 10'd8 ? 10'd0 : dout >= 10'd1016 ? 10'd1008 : dout - 10'd8;
-    assign base        = narrow_frame ? base_narrow : base_wide;
+    // window bases, clamp(dout - 32, 0, 960) and clamp(dout - 8, 0, 1008), and the forced code,
+    // which takes the window adder with an empty window
+    assign base_raw = {1'b0, dout} - (narrow_frame ? 11'd8 : 11'd32);
+    assign base     = forced ? dac_code
+                    : base_raw[10] ? 10'd0
+                    : narrow_frame ? (dout[9:3] == 7'h7f ? 10'd1008 : base_raw[9:0])
+                    : (dout[9:5] == 5'h1f ? 10'd960 : base_raw[9:0]);
 
     // successive approximation
     always_comb begin
@@ -159,10 +183,8 @@ module ashkip_ctrl (
     end
 
     always_comb
-        if (forced)
-            code_next = dac_code;
-        else if (windowed)
-            code_next = base + {4'd0, window_next};
+        if (forced || windowed)
+            code_next = base + {4'd0, window_next & {6{windowed}}};
         else
             code_next = code_sar;
 
@@ -176,8 +198,8 @@ module ashkip_ctrl (
         end
 
     // every window decision the same way, so the input may lie beyond the window
-    assign ovr_next = windowed && (narrow_frame ? window_next[3:0] == 4'hf || window_next[3:0] == 4'h0
-                                                : window_next == 6'h3f || window_next == 6'h00);
+    assign ovr_next = windowed && (window_next[3:0] == 4'hf && (narrow_frame || window_next[5:4] == 2'b11) ||
+                                   window_next[3:0] == 4'h0 && (narrow_frame || window_next[5:4] == 2'b00));
 
     // decision and result
     always_ff @(posedge main_clock or negedge rst_n)
