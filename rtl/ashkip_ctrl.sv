@@ -107,14 +107,6 @@ module ashkip_ctrl (
     assign windowed_next = active && !windowed && !forced && !full_frame && !full && !dacforce;
     assign narrow_next   = windowed_next && quiet && history && settled;
 
-    always_ff @(posedge main_clock or negedge rst_n)
-        if (!rst_n)
-            history <= 1'b0;
-        else if (!quiet || (frame_end && active && forced))
-            history <= 1'b0;
-        else if (result)
-            history <= 1'b1;
-
     // phase decode
     // A 6-bit window sleeps through cycles 2 to 5, a narrow one through cycles 2 to 7.
     assign standby    = windowed && cycle >= 4'd2 && (cycle <= 4'd5 || (narrow_frame && cycle <= 4'd7));
