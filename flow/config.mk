@@ -18,6 +18,11 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(lib_dir)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(lib_dir)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# the final timing extracts each corner's wires with the kit's own rules, max RC at slow, min at fast
+rcx_dir = $(PDK_ROOT)/sky130A/libs.tech/openlane
+export SLOW_RCX_RULES = $(rcx_dir)/rules.openrcx.sky130A.max.calibre
+export FAST_RCX_RULES = $(rcx_dir)/rules.openrcx.sky130A.min.calibre
+
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4

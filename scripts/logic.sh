@@ -67,6 +67,7 @@ vvp -n reset.vvp > reset.log 2>&1 || {
 }
 grep -E 'unknown after reset$' reset.log >&2 || true
 grep -qx 'reset test finished' reset.log || fail "reset test has no closing line"
+grep -qE '^narrow results after reset [1-9][0-9]*$' reset.log || fail "reset test saw no narrow conversion"
 
 # each figure exactly once
 figure() {

@@ -4,7 +4,7 @@ module tb_ashkip_ctrl;
 
     localparam real half_period = 400.641;
 
-    typedef enum int {FULL_CONVERSION, WINDOWED_CONVERSION, FORCED_CONVERSION} mode_t;
+    typedef enum int {FULL_CONVERSION, WINDOWED_CONVERSION, NARROW_CONVERSION, FORCED_CONVERSION} mode_t;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -63,13 +63,14 @@ module tb_ashkip_ctrl;
     );
 `endif
 
-    // results
+    // results, listed one a line with +trace
+    bit trace = $test$plusargs("trace");
     int passed = 0;
     int failed = 0;
     int compared = 0;
     int alternating_frames = 0;
     int forced_failures = 0;
-    logic [25:0] unknown_mask = '0;
+    logic [27:0] unknown_mask = '0;
 
     task automatic check(input bit ok, input string what);
         if (ok)
@@ -91,14 +92,26 @@ module tb_ashkip_ctrl;
         return int'($floor(position));
     endfunction
 
-    function automatic int window_base(input int previous);
-        int base;
-        base = previous - 32;
-        if (base < 0)
-            base = 0;
-        if (base > 960)
-            base = 960;
-        return base;
+    function automatic int clamped(input int value, input int low, input int high);
+        if (value < low)
+            return low;
+        if (value > high)
+            return high;
+        return value;
+    endfunction
+
+    function automatic int window_span(input mode_t frame_mode);
+        return frame_mode == NARROW_CONVERSION ? 16 : 64;
+    endfunction
+
+    function automatic int window_base(input mode_t frame_mode, input int previous);
+        if (frame_mode == NARROW_CONVERSION)
+            return clamped(previous - 8, 0, 1008);
+        return clamped(previous - 32, 0, 960);
+    endfunction
+
+    function automatic bit windowed_mode(input mode_t frame_mode);
+        return frame_mode == WINDOWED_CONVERSION || frame_mode == NARROW_CONVERSION;
     endfunction
 
     function automatic int trial(input int target, input int bit_index);
@@ -126,11 +139,17 @@ module tb_ashkip_ctrl;
     bit    frame_full_pin = 1'b0;
     bit    full_at_edge = 1'b0;
     bit    force_at_edge = 1'b0;
+    bit    quiet_at_edge = 1'b0;
     bit    have_previous = 1'b0;
     int    last_result = 0;
+    bit    last_ovr = 1'b0;
+    int    earlier_result = 0;
+    bit    earlier_ovr = 1'b0;
+    int    history = 0;
     int    base = 0;
     int    target = 0;
     int    expected = 0;
+    bit    expected_ovr = 1'b0;
     real   reference_input = 0.0;
     int    cmp_pulses = 0;
     int    trk_rises = 0;
@@ -139,9 +158,26 @@ module tb_ashkip_ctrl;
     logic  cmp_at_edge = 1'b0;
     logic  cmp_out_last = 1'b0;
     logic [9:0] dout_last = 10'd0;
+    logic  win_last = 1'b0;
+    logic  ovr_last = 1'b0;
+    logic  narrow_last = 1'b0;
     int    forced_code [0:11];
     int    frame_code [0:11];
     bit    frame_decision [0:11];
+
+    // coverage
+    int    results_of_mode [4] = '{0, 0, 0, 0};
+    int    ovr_low [4] = '{0, 0, 0, 0};
+    int    ovr_high [4] = '{0, 0, 0, 0};
+    int    clamped_low [4] = '{0, 0, 0, 0};
+    int    clamped_high [4] = '{0, 0, 0, 0};
+    int    refused_for_difference = 0;
+    int    refused_for_ovr = 0;
+    int    refused_for_history = 0;
+    int    quiet_full_frames = 0;
+    int    quiet_forced_frames = 0;
+    bit    quiet_rose_in [12];
+    bit    quiet_fell_in [12];
 
     always @(posedge cmp_clk)
         cmp_pulses++;
@@ -149,24 +185,40 @@ module tb_ashkip_ctrl;
     always @(posedge trk)
         trk_rises++;
 
+    always @(quiet)
+        if (released && edges > 0) begin
+            if (quiet)
+                quiet_rose_in[cycle] = 1'b1;
+            else
+                quiet_fell_in[cycle] = 1'b1;
+        end
+
     // the register clock is internal, so it is probed in the design
     int register_edges = 0;
 
     always @(posedge dut.sar_clock)
         register_edges++;
 
+    function automatic int first_window_cycle(input mode_t frame_mode);
+        case (frame_mode)
+            WINDOWED_CONVERSION: return 6;
+            NARROW_CONVERSION:   return 8;
+            default:             return 2;
+        endcase
+    endfunction
+
     function automatic bit evaluating(input mode_t frame_mode, input int frame_cycle);
-        if (frame_cycle < 2)
-            return 1'b0;
-        if (frame_mode == WINDOWED_CONVERSION)
-            return frame_cycle >= 6;
-        return 1'b1;
+        return frame_cycle >= 2 && frame_cycle >= first_window_cycle(frame_mode);
+    endfunction
+
+    function automatic bit standing_by(input mode_t frame_mode, input int frame_cycle);
+        return windowed_mode(frame_mode) && frame_cycle >= 2 && frame_cycle < first_window_cycle(frame_mode);
     endfunction
 
     task automatic note_unknown();
-        logic [25:0] outputs;
-        outputs = {code, trk, hold, cmp_clk, dout, eoc, win, cmp_out};
-        for (int i = 0; i < 26; i++)
+        logic [27:0] outputs;
+        outputs = {code, trk, hold, cmp_clk, dout, eoc, win, ovr, narrow, cmp_out};
+        for (int i = 0; i < 28; i++)
             if ($isunknown(outputs[i]))
                 unknown_mask[i] = 1'b1;
     endtask
@@ -174,16 +226,22 @@ module tb_ashkip_ctrl;
     task automatic close_frame();
         int pulses;
         bit alternating;
-        pulses = mode == WINDOWED_CONVERSION ? 6 : 10;
+        case (mode)
+            WINDOWED_CONVERSION: pulses = 6;
+            NARROW_CONVERSION:   pulses = 4;
+            default:             pulses = 10;
+        endcase
         check(cmp_pulses == pulses, $sformatf("%0d cmp_clk pulses in a frame of mode %s, %0d expected",
                                               cmp_pulses, mode.name(), pulses));
         check(trk_rises == 1, $sformatf("trk rose %0d times in a frame", trk_rises));
-        pulses = mode == WINDOWED_CONVERSION ? 8 : 12;
+        pulses = pulses + 2;
         check(register_edges == pulses, $sformatf("%0d register clock edges in a frame of mode %s, %0d expected",
                                                   register_edges, mode.name(), pulses));
         if (mode == FORCED_CONVERSION) begin
             check(eoc === 1'b0, "eoc after a forced frame");
             check(dout === dout_last, "dout changed after a forced frame");
+            check(win === win_last && ovr === ovr_last && narrow === narrow_last,
+                  "win, ovr or narrow changed after a forced frame");
             alternating = 1'b1;
             for (int k = 3; k <= 11; k++)
                 if (frame_decision[k] == frame_decision[k - 1])
@@ -195,12 +253,53 @@ module tb_ashkip_ctrl;
             check(eoc === 1'b1, "eoc missing at the end of a frame");
             check(dout === 10'(expected), $sformatf("dout %0d, expected %0d (%s, input %0.2f)",
                                                    dout, expected, mode.name(), reference_input + 512.0));
-            check(win === (mode == WINDOWED_CONVERSION), "win does not match the conversion");
+            check(win === windowed_mode(mode), $sformatf("win %b after a frame of mode %s", win, mode.name()));
+            check(narrow === (mode == NARROW_CONVERSION),
+                  $sformatf("narrow %b after a frame of mode %s", narrow, mode.name()));
+            check(ovr === expected_ovr, $sformatf("ovr %b after a frame of mode %s, base %0d, result %0d",
+                                                  ovr, mode.name(), base, expected));
+            results_of_mode[mode]++;
+            if (trace)
+                $display("%0.1f ns: %s result %0d, ovr %b, input %0.2f", $realtime, mode.name(), expected,
+                         expected_ovr, reference_input + 512.0);
+            if (expected_ovr && expected == base)
+                ovr_low[mode]++;
+            if (expected_ovr && expected != base)
+                ovr_high[mode]++;
             have_previous = 1'b1;
+            earlier_result = last_result;
+            earlier_ovr = last_ovr;
             last_result = expected;
+            last_ovr = expected_ovr;
         end
         dout_last = dout;
+        win_last = win;
+        ovr_last = ovr;
+        narrow_last = narrow;
     endtask
+
+    // A windowed conversion goes narrow with QUIET high at its first edge, at least one result
+    // since the history was last cleared before that edge, and the two latest results within
+    // 3 LSB of each other and without OVR.
+    function automatic bit narrow_allowed();
+        int difference;
+        difference = last_result - earlier_result;
+        if (!quiet_at_edge)
+            return 1'b0;
+        if (history < 1) begin
+            refused_for_history++;
+            return 1'b0;
+        end
+        if (last_ovr || earlier_ovr) begin
+            refused_for_ovr++;
+            return 1'b0;
+        end
+        if (difference > 3 || difference < -3) begin
+            refused_for_difference++;
+            return 1'b0;
+        end
+        return 1'b1;
+    endfunction
 
     task automatic open_frame();
         mode_t previous_mode;
@@ -210,26 +309,48 @@ module tb_ashkip_ctrl;
         if (force_at_edge)
             mode = FORCED_CONVERSION;
         else if (in_frame && have_previous && previous_mode == FULL_CONVERSION && !previous_full && !full_at_edge)
-            mode = WINDOWED_CONVERSION;
+            mode = narrow_allowed() ? NARROW_CONVERSION : WINDOWED_CONVERSION;
         else
             mode = FULL_CONVERSION;
         frame_full_pin = full_at_edge;
         for (int k = 0; k < 12; k++)
             frame_code[k] = forced_code[k];
-        base = window_base(last_result);
+        base = window_base(mode, last_result);
+        if (windowed_mode(mode)) begin
+            if (last_result - window_span(mode) / 2 < 0)
+                clamped_low[mode]++;
+            if (last_result - window_span(mode) / 2 > 1024 - window_span(mode))
+                clamped_high[mode]++;
+        end
+        if (quiet_at_edge && full_at_edge)
+            quiet_full_frames++;
+        if (quiet_at_edge && force_at_edge)
+            quiet_forced_frames++;
         cmp_pulses = 0;
         trk_rises = 0;
         register_edges = 0;
         in_frame = 1'b1;
     endtask
 
+    // History of results, cleared at every edge with QUIET low and at the end of a forced frame,
+    // and counted after the narrow decision of the same edge.
+    task automatic count_history(input bit ended_frame, input mode_t ended_mode);
+        if (!quiet_at_edge || (ended_frame && ended_mode == FORCED_CONVERSION))
+            history = 0;
+        else if (ended_frame && history < 2)
+            history++;
+    endtask
+
     // checks just after each rising edge
     always @(posedge clk)
         if (released) begin
+            mode_t ended_mode;
+            bit ended_frame;
             edges++;
             cycle = (edges - 1) % 12;
             full_at_edge = full;
             force_at_edge = dacforce;
+            quiet_at_edge = quiet;
             cmp_at_edge = cmp;
             #1;
             note_unknown();
@@ -248,20 +369,25 @@ module tb_ashkip_ctrl;
             end else
                 check(cmp_out === cmp_out_last, $sformatf("cmp_out changed without a decision in cycle %0d", cycle));
             cmp_out_last = cmp_out;
+            ended_frame = 1'b0;
+            ended_mode = mode;
             if (cycle == 0) begin
-                if (in_frame)
+                if (in_frame) begin
                     close_frame();
-                else
+                    ended_frame = 1'b1;
+                end else
                     check(eoc === 1'b0, "eoc at the first frame after reset");
                 open_frame();
             end else
                 check(eoc === 1'b0, $sformatf("eoc in cycle %0d", cycle));
+            count_history(ended_frame, ended_mode);
             check(trk === (cycle <= 1), $sformatf("trk %b in the high half of cycle %0d", trk, cycle));
             check(hold === (cycle >= 2), $sformatf("hold %b in cycle %0d", hold, cycle));
             check(cmp_clk === 1'b0, $sformatf("cmp_clk high in the high half of cycle %0d", cycle));
-            if (mode == WINDOWED_CONVERSION && cycle >= 2 && cycle <= 6)
-                check(code === 10'(base + 32), $sformatf("code %0d in standby cycle %0d, %0d expected",
-                                                        code, cycle, base + 32));
+            if (standing_by(mode, cycle) || (windowed_mode(mode) && cycle == first_window_cycle(mode)))
+                check(code === 10'(base + window_span(mode) / 2),
+                      $sformatf("code %0d in standby cycle %0d (%s), %0d expected",
+                                code, cycle, mode.name(), base + window_span(mode) / 2));
         end
 
     // checks just after each falling edge
@@ -276,20 +402,23 @@ module tb_ashkip_ctrl;
             if (cycle == 1) begin
                 reference_input = vin;
                 target = ideal_code(vin);
-                if (mode == WINDOWED_CONVERSION) begin
-                    if (target < base)
-                        target = base;
-                    if (target > base + 63)
-                        target = base + 63;
+                expected_ovr = 1'b0;
+                if (windowed_mode(mode)) begin
+                    target = clamped(target, base, base + window_span(mode) - 1);
+                    expected_ovr = target == base || target == base + window_span(mode) - 1;
                 end
                 expected = target;
             end
-            if (cycle >= 2 && evaluating(mode, cycle)) begin
+            if (standing_by(mode, cycle))
+                check(code === 10'(base + window_span(mode) / 2),
+                      $sformatf("code %0d in the low half of standby cycle %0d (%s), %0d expected",
+                                code, cycle, mode.name(), base + window_span(mode) / 2));
+            if (evaluating(mode, cycle)) begin
                 int trial_code;
                 case (mode)
-                    FULL_CONVERSION:     trial_code = trial(target, 11 - cycle);
-                    WINDOWED_CONVERSION: trial_code = base + trial(target - base, 11 - cycle);
-                    default:             trial_code = frame_code[cycle];
+                    FULL_CONVERSION:   trial_code = trial(target, 11 - cycle);
+                    FORCED_CONVERSION: trial_code = frame_code[cycle];
+                    default:           trial_code = base + trial(target - base, 11 - cycle);
                 endcase
                 check(code === 10'(trial_code), $sformatf("code %0d in cycle %0d, %0d expected (%s)",
                                                           code, cycle, trial_code, mode.name()));
@@ -317,38 +446,52 @@ module tb_ashkip_ctrl;
         vin_volts = vin * lsb_volts;
     endtask
 
-    // FULL and DACFORCE take new values in the given cycle, 200 ns after its rising edge
+    // FULL and DACFORCE take new values in the given cycle, and QUIET falls and rises in the
+    // given cycles, each 200 ns after the cycle's rising edge (-1 for none)
     task automatic frame_changing(input real code_value, input bit full_value, input bit force_value,
-                                  input int change_cycle, input bit full_later, input bit force_later);
+                                  input int change_cycle, input bit full_later, input bit force_later,
+                                  input int drop_cycle = -1, input int raise_cycle = -1);
         full = full_value;
         dacforce = force_value;
         @(posedge clk);
         #10;
         set_input(code_value);
-        for (int k = 1; k <= 11; k++) begin
-            @(posedge clk);
+        for (int k = 0; k <= 11; k++) begin
+            if (k > 0) begin
+                @(posedge clk);
+                #10;
+            end
+            #190;
             if (k == change_cycle) begin
-                #200;
                 full = full_later;
                 dacforce = force_later;
             end
+            if (k == drop_cycle)
+                quiet = 1'b0;
+            if (k == raise_cycle)
+                quiet = 1'b1;
         end
         @(negedge clk);
     endtask
 
     task automatic frame(input real code_value, input bit full_value = 1'b0, input bit force_value = 1'b0);
-        frame_changing(code_value, full_value, force_value, 0, full_value, force_value);
+        frame_changing(code_value, full_value, force_value, -1, full_value, force_value);
+    endtask
+
+    task automatic frame_quiet(input real code_value, input int drop_cycle, input int raise_cycle);
+        frame_changing(code_value, 1'b0, 1'b0, -1, 1'b0, 1'b0, drop_cycle, raise_cycle);
     endtask
 
     // icarus misreads $isunknown on a concatenation, so copy the outputs to a vector first
     task automatic reset_check();
-        logic [25:0] outputs;
+        logic [27:0] outputs;
         repeat (2)
             @(posedge clk);
         #1;
         check(trk === 1'b1 && hold === 1'b0 && cmp_clk === 1'b0 && eoc === 1'b0,
               "trk, hold, cmp_clk or eoc wrong in reset");
-        outputs = {code, trk, hold, cmp_clk, dout, eoc, win, cmp_out};
+        check(win === 1'b0 && ovr === 1'b0 && narrow === 1'b0, "win, ovr or narrow high in reset");
+        outputs = {code, trk, hold, cmp_clk, dout, eoc, win, ovr, narrow, cmp_out};
         check(!$isunknown(outputs), $sformatf("unknown output in reset: %b", outputs));
         @(negedge clk);
         #1;
@@ -362,6 +505,9 @@ module tb_ashkip_ctrl;
         decided = 1'b0;
         in_frame = 1'b0;
         have_previous = 1'b0;
+        last_ovr = 1'b0;
+        earlier_ovr = 1'b0;
+        history = 0;
         mode = FULL_CONVERSION;
         reset_check();
         @(negedge clk);
@@ -370,28 +516,31 @@ module tb_ashkip_ctrl;
         cycle = 11;
         cmp_out_last = cmp_out;
         dout_last = dout;
+        win_last = win;
+        ovr_last = ovr;
+        narrow_last = narrow;
         released = 1'b1;
     endtask
 
     task automatic set_force_pattern(input int center);
         int offsets [2:11];
         offsets = '{-3, 2, 0, 1, -1, 4, -8, 3, -2, 16};
-        for (int k = 2; k <= 11; k++) begin
-            int value;
-            value = center + offsets[k];
-            forced_code[k] = value < 0 ? 0 : value > 1023 ? 1023 : value;
-        end
+        for (int k = 2; k <= 11; k++)
+            forced_code[k] = clamped(center + offsets[k], 0, 1023);
     endtask
 
     int dc_codes [6] = '{5, 301, 722, 1018, 0, 1023};
     int seed = 7;
     real walk;
+    real level;
 
     initial begin
         for (int k = 0; k < 12; k++) begin
             forced_code[k] = 0;
             frame_code[k] = 0;
             frame_decision[k] = 1'b0;
+            quiet_rose_in[k] = 1'b0;
+            quiet_fell_in[k] = 1'b0;
         end
         set_input(512.5);
 
@@ -515,7 +664,173 @@ module tb_ashkip_ctrl;
         for (int n = 0; n < 1560; n++)
             frame(-20.0 + 0.7 * n);
 
+        // quiet: the first narrow conversion is the fourth after reset
+        quiet = 1'b1;
+        repeat (5)
+            @(posedge clk);
+        #100;
+        apply_reset();
+        repeat (6)
+            frame(480.3);
+
+        // results 3 LSB apart go narrow, 4 LSB apart stay 6-bit, in both directions
+        frame(484.3);
+        frame(484.3);
+        frame(484.3);
+        frame(484.3);
+        frame(481.6);
+        frame(481.6);
+        frame(477.2);
+        frame(477.2);
+        frame(477.2);
+        frame(477.2);
+        frame(474.5);
+        frame(474.5);
+        frame(474.5);
+
+        // A window result at its edge sets OVR even with the input inside, and keeps the next
+        // windowed conversion 6-bit although the full one after it is close.
+        repeat (4)
+            frame(500.5);
+        frame(507.5);
+        frame(507.5);
+        frame(507.5);
+        frame(507.5);
+        frame(507.5);
+        frame(499.5);
+        frame(499.5);
+        frame(499.5);
+        frame(499.5);
+        frame(499.5);
+        repeat (7)
+            frame(531.5);
+        frame(431.5);
+        repeat (5)
+            frame(462.5);
+        frame(562.5);
+        repeat (5)
+            frame(530.5);
+
+        // steps beyond the narrow window on both sides and back
+        repeat (4)
+            frame(600.4);
+        frame(600.4);
+        frame(630.4);
+        frame(600.4);
+        frame(600.4);
+        frame(600.4);
+        frame(570.4);
+        frame(600.4);
+        frame(600.4);
+        frame(600.4);
+        frame(608.2);
+        frame(600.4);
+        frame(600.4);
+        frame(600.4);
+        frame(592.7);
+        frame(600.4);
+
+        // and beyond the 6-bit window after a clear
+        frame(600.4);
+        frame_quiet(600.4, 3, 5);
+        frame(700.8);
+        frame(600.4);
+        frame(600.4);
+        frame(520.1);
+        frame(600.4);
+
+        // narrow base clamped at 0 and 1008, inputs at and beyond the window's edges
+        for (int i = 0; i < 14; i++)
+            repeat (4)
+                frame(i - 1.5);
+        repeat (4)
+            frame(-30.0);
+        for (int i = 1008; i < 1026; i++)
+            repeat (4)
+                frame(i + 0.5);
+        repeat (4)
+            frame(1060.0);
+
+        // QUIET low for one edge, for one frame, and high for one edge, moved through every cycle
+        for (int k = 0; k < 12; k++) begin
+            level = 150.3 + 61.0 * k;
+            for (int phase = 0; phase < 2; phase++) begin
+                quiet = 1'b1;
+                repeat (4 + phase)
+                    frame(level);
+                if (k < 11)
+                    frame_quiet(level, k, k + 1);
+                else begin
+                    frame_quiet(level, 11, -1);
+                    frame_quiet(level, -1, 0);
+                end
+                repeat (3)
+                    frame(level);
+                frame_quiet(level, k, -1);
+                frame_quiet(level + 1.0, -1, k);
+                repeat (4)
+                    frame(level + 1.0);
+                frame_quiet(level + 1.0, k, -1);
+                repeat (2)
+                    frame(level + 1.0);
+                if (k < 11)
+                    frame_quiet(level, (k + 1) % 12, k);
+                else begin
+                    frame_quiet(level, -1, 11);
+                    frame_quiet(level, 0, -1);
+                end
+                repeat (3)
+                    frame(level);
+            end
+        end
+
+        // QUIET with FULL: results under FULL count, and the first frame after it falls is full
+        quiet = 1'b1;
+        repeat (4)
+            frame(333.3, 1'b1);
+        repeat (3)
+            frame(333.3);
+        frame(334.6, 1'b1);
+        frame(334.6);
+        frame(334.6);
+        frame(334.6);
+        frame_changing(335.2, 1'b0, 1'b0, 9, 1'b1, 1'b0);
+        frame_changing(335.2, 1'b1, 1'b0, 5, 1'b0, 1'b0);
+        frame(335.2);
+        frame(335.2);
+        frame(335.2);
+
+        // QUIET with DACFORCE: a forced frame clears the history
+        set_force_pattern(333);
+        repeat (4)
+            frame(333.3);
+        frame(333.3, 1'b0, 1'b1);
+        repeat (5)
+            frame(333.3);
+        frame(333.3, 1'b0, 1'b1);
+        frame(333.3, 1'b0, 1'b1);
+        frame_changing(333.3, 1'b0, 1'b0, 4, 1'b0, 1'b1);
+        frame_changing(333.3, 1'b0, 1'b1, 7, 1'b0, 1'b0);
+        repeat (5)
+            frame(333.3);
+
+        // reset in the middle of a narrow frame
+        frame(333.3);
+        repeat (7)
+            @(posedge clk);
+        #250;
+        apply_reset();
+        repeat (5)
+            frame(333.3);
+
+        // slow ramp with QUIET high, 0.9 codes a sample, then a slow sine
+        for (int n = 0; n < 1220; n++)
+            frame(-30.0 + 0.9 * n);
+        for (int n = 0; n < 400; n++)
+            frame(512.0 + 480.0 * $sin(2.0 * 3.14159265358979 * n * 0.0025));
+
         // random walk with occasional full, forced frames and jumps
+        quiet = 1'b0;
         walk = 512.0;
         for (int n = 0; n < 1000; n++) begin
             int choice;
@@ -536,15 +851,73 @@ module tb_ashkip_ctrl;
                 frame(walk, choice >= 60);
         end
 
+        // slower random walk with QUIET moving at random cycles
+        quiet = 1'b1;
+        for (int n = 0; n < 1000; n++) begin
+            int choice;
+            int drop_cycle;
+            int raise_cycle;
+            choice = $unsigned($random(seed)) % 64;
+            if (choice == 0)
+                walk = $itor($unsigned($random(seed)) % 1100) - 40.0;
+            else
+                walk = walk + $itor($unsigned($random(seed)) % 1201) / 100.0 - 6.0;
+            if (walk < -60.0)
+                walk = -60.0;
+            if (walk > 1090.0)
+                walk = 1090.0;
+            drop_cycle = -1;
+            raise_cycle = -1;
+            if (choice >= 40 && choice < 48)
+                drop_cycle = $unsigned($random(seed)) % 12;
+            else if ((choice >= 48 && choice < 56) || !quiet)
+                raise_cycle = $unsigned($random(seed)) % 12;
+            if (choice == 1) begin
+                for (int k = 2; k <= 11; k++)
+                    forced_code[k] = $unsigned($random(seed)) % 1024;
+                frame_changing(walk, 1'b0, 1'b1, -1, 1'b0, 1'b1, drop_cycle, raise_cycle);
+            end else
+                frame_changing(walk, choice >= 62, 1'b0, -1, choice >= 62, 1'b0, drop_cycle, raise_cycle);
+        end
+
         @(posedge clk);
         #2;
         released = 1'b0;
 
-        for (int i = 0; i < 26; i++)
+        for (int i = 0; i < 28; i++)
             check(!unknown_mask[i], $sformatf("output bit %0d unknown", i));
         check(alternating_frames >= 5, $sformatf("%0d forced frames with alternating decisions, 5 expected",
                                                  alternating_frames));
 
+        // every case of the quiet mode met
+        for (int m = FULL_CONVERSION; m <= NARROW_CONVERSION; m++)
+            check(results_of_mode[m] > 0, $sformatf("no result of mode %s", mode_t'(m)));
+        for (int m = WINDOWED_CONVERSION; m <= NARROW_CONVERSION; m++) begin
+            check(ovr_low[m] > 0 && ovr_high[m] > 0,
+                  $sformatf("OVR on one side only in mode %s: %0d low, %0d high", mode_t'(m), ovr_low[m], ovr_high[m]));
+            check(clamped_low[m] > 0 && clamped_high[m] > 0,
+                  $sformatf("base clamped on one side only in mode %s: %0d low, %0d high",
+                            mode_t'(m), clamped_low[m], clamped_high[m]));
+        end
+        check(refused_for_difference > 0 && refused_for_ovr > 0 && refused_for_history > 0,
+              $sformatf("narrow refused %0d times for the difference, %0d for OVR, %0d for the history",
+                        refused_for_difference, refused_for_ovr, refused_for_history));
+        for (int k = 0; k < 12; k++)
+            check(quiet_rose_in[k] && quiet_fell_in[k], $sformatf("QUIET not raised and dropped in cycle %0d", k));
+        check(quiet_full_frames > 0 && quiet_forced_frames > 0,
+              $sformatf("%0d frames with QUIET and FULL, %0d with QUIET and DACFORCE",
+                        quiet_full_frames, quiet_forced_frames));
+
+        $display("results full %0d, 6-bit %0d, narrow %0d; OVR low and high 6-bit %0d %0d, narrow %0d %0d",
+                 results_of_mode[FULL_CONVERSION], results_of_mode[WINDOWED_CONVERSION],
+                 results_of_mode[NARROW_CONVERSION], ovr_low[WINDOWED_CONVERSION], ovr_high[WINDOWED_CONVERSION],
+                 ovr_low[NARROW_CONVERSION], ovr_high[NARROW_CONVERSION]);
+        $display("bases clamped low and high 6-bit %0d %0d, narrow %0d %0d",
+                 clamped_low[WINDOWED_CONVERSION], clamped_high[WINDOWED_CONVERSION],
+                 clamped_low[NARROW_CONVERSION], clamped_high[NARROW_CONVERSION]);
+        $display("narrow refused %0d times for the difference, %0d for OVR, %0d for the history",
+                 refused_for_difference, refused_for_ovr, refused_for_history);
+        $display("frames with QUIET and FULL %0d, with QUIET and DACFORCE %0d", quiet_full_frames, quiet_forced_frames);
         $display("forced frames with alternating decisions %0d, forced bit cycles with cmp_out wrong %0d",
                  alternating_frames, forced_failures);
         $display("compared = %0d", compared);

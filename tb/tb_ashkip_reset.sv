@@ -50,6 +50,16 @@ module tb_ashkip_reset;
             note_unknown();
         end
 
+    // the fourth conversion after reset must be a narrow one
+    int narrow_results = 0;
+
+    always @(posedge clk)
+        if (checking) begin
+            #1;
+            if (eoc === 1'b1 && narrow === 1'b1)
+                narrow_results++;
+        end
+
     // Every input is unknown at power-up. The other inputs become known when reset is asserted,
     // and the clock starts 200 ns later.
     initial begin
@@ -83,6 +93,7 @@ module tb_ashkip_reset;
             if (unknown_mask[i])
                 $display("output bit %0d unknown after reset", i);
         $display("unknown_outputs = %0d", $countones(unknown_mask));
+        $display("narrow results after reset %0d", narrow_results);
         $display("reset test finished");
         $finish;
     end

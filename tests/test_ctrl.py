@@ -12,11 +12,11 @@ KIT_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 PORTS = (
     ["clk", "rst_n", "full", "dacforce"]
     + [f"dac_code{i}" for i in range(10)]
-    + ["cmp"]
+    + ["quiet", "cmp"]
     + [f"code{i}" for i in range(10)]
     + ["trk", "hold", "cmp_clk"]
     + [f"dout{i}" for i in range(10)]
-    + ["eoc", "win", "cmp_out", "VDD", "VSS"]
+    + ["eoc", "win", "ovr", "narrow", "cmp_out", "VDD", "VSS"]
 )
 
 
@@ -66,7 +66,7 @@ def test_port_order(netlist):
 def test_cells_follow_kit_pin_order(netlist, kit_pins):
     supply = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
     cells = instances(netlist)
-    assert 0 < len(cells) < 300
+    assert cells
     for fields in cells:
         kind = fields[-1]
         assert kind.startswith("sky130_fd_sc_hd__"), fields
@@ -79,6 +79,12 @@ def test_cells_follow_kit_pin_order(netlist, kit_pins):
             else:
                 assert node not in ("VDD", "VSS") or kind == "sky130_fd_sc_hd__conb_1", fields
     assert sum(fields[-1].startswith("sky130_fd_sc_hd__dlclkp") for fields in cells) == 3
+
+
+# the control's budget (Ashkip architecture, Blocks and budgets)
+def test_cell_budget(netlist):
+    count = len(instances(netlist))
+    assert count < 300, f"{count} cells, the budget is under 300"
 
 
 def test_plain_node_names(netlist):
@@ -94,5 +100,6 @@ def test_registered_outputs(netlist, kit_pins):
         for pin, node in zip(pins, fields[1:-1]):
             if pin in ("Q", "Q_N"):
                 drivers[node] = fields[-1]
-    for name in ["cmp_out"] + [f"dout{i}" for i in range(10)] + [f"code{i}" for i in range(10)]:
+    names = ["cmp_out", "eoc", "win", "ovr", "narrow"] + [f"dout{i}" for i in range(10)] + [f"code{i}" for i in range(10)]
+    for name in names:
         assert re.match(r"sky130_fd_sc_hd__df", drivers.get(name, "")), name

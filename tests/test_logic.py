@@ -83,31 +83,67 @@ def test_reset_test_sees_register_without_reset(project, tmp_path, register):
             cmp_out <= cmp;
 """)
     else:
-        edit(rtl, """            dout <= 10'd0;
-            eoc  <= 1'b0;
-            win  <= 1'b0;
-        end else begin
-            eoc <= frame_end && active && !forced;
-            if (frame_end && active && !forced) begin
-                dout <= code_next;
-                win  <= windowed;
-            end
-        end
-""", """            eoc  <= 1'b0;
-            win  <= 1'b0;
-        end else begin
-            eoc <= frame_end && active && !forced;
-            if (frame_end && active && !forced)
-                win <= windowed;
-        end
-
-    always_ff @(posedge main_clock)
-        if (frame_end && active && !forced)
+        edit(rtl, """            dout   <= 10'd0;
+            eoc    <= 1'b0;
+""", """            eoc    <= 1'b0;
+""")
+        edit(rtl, """            if (result) begin
+                dout   <= code_next;
+                win    <= windowed;
+""", """            if (result) begin
+                win    <= windowed;
+""")
+        edit(rtl, """    // track and hold
+""", """    always_ff @(posedge main_clock)
+        if (result)
             dout <= code_next;
+
+    // track and hold
 """)
     result = run_logic(project, tmp_path / "run")
     assert result.returncode == 0, result.stderr[-4000:]
     assert figures(result.stdout)["unknown_outputs"] > 0
+
+
+# slips in the quiet logic, each of which the logic bench must see
+QUIET_SLIPS = {
+    "threshold_4": ("""    assign settled = distance_next <= 5'sd3 && distance_next >= -5'sd3 && !ovr;
+""", """    assign settled = distance_next <= 5'sd4 && distance_next >= -5'sd4 && !ovr;
+"""),
+    "ovr_ignored": ("""    assign settled = distance_next <= 5'sd3 && distance_next >= -5'sd3 && !ovr;
+""", """    assign settled = distance_next <= 5'sd3 && distance_next >= -5'sd3;
+"""),
+    "quiet_low_kept": ("""        else if (!quiet || (frame_end && active && forced))
+""", """        else if (frame_end && active && forced)
+"""),
+    "forced_frame_kept": ("""        else if (!quiet || (frame_end && active && forced))
+""", """        else if (!quiet)
+"""),
+    "history_ignored": ("""    assign narrow_next   = windowed_next && quiet && history && settled;
+""", """    assign narrow_next   = windowed_next && quiet && settled;
+"""),
+    "narrow_ovr_high_only": ("""window_next[3:0] == 4'h0 && (narrow_frame || window_next[5:4] == 2'b00)""",
+                             """window_next[3:0] == 4'h0 && !narrow_frame && window_next[5:4] == 2'b00"""),
+    "narrow_base_offset_16": ("""(narrow_frame ? 11'd8 : 11'd32)""", """(narrow_frame ? 11'd16 : 11'd32)"""),
+}
+
+
+@pytest.mark.parametrize("slip", QUIET_SLIPS)
+def test_quiet_slip_fails(project, tmp_path, slip):
+    edit(project / RTL, *QUIET_SLIPS[slip])
+    result = run_logic(project, tmp_path / "run")
+    assert result.returncode == 0, result.stderr[-4000:]
+    values = figures(result.stdout)
+    assert values["failures"] > 0 and values["compared"] >= 1000
+
+
+def test_reset_test_needs_narrow_conversion(project, tmp_path):
+    edit(project / RESET_BENCH, """        quiet = 1'b1;
+""", """        quiet = 1'b0;
+""")
+    result = run_logic(project, tmp_path / "run")
+    assert result.returncode != 0
+    assert "no narrow conversion" in result.stderr
 
 
 @pytest.mark.parametrize("bench, line", [
