@@ -3,7 +3,10 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
+
+import numpy as np
 
 from ashkip_meas import spectrum
 
@@ -15,6 +18,8 @@ PLATES = ["8", "7", "6", "5", "4", "3", "2", "1", "0", "l"]
 SINE_CONVERSIONS = 8192
 SINE_CYCLES = 81
 RAMP_PER_CODE = 16
+SLOW_CONVERSIONS = 6242
+SLOW_CYCLES = 3
 
 
 class BenchError(Exception):
@@ -116,36 +121,72 @@ def block_parameters(work):
     if timing["wrong_decisions"] != 0:
         raise BenchError(f"comp_tran: {timing['wrong_decisions']:g} wrong decisions at 0.1 LSB")
 
+    blocks = {**array, **steps, **offset, **noise, **timing}
+    reference_v = float(environment("SIGNOFF_VREFP")) - float(environment("SIGNOFF_VREFN"))
+    return derive_parameters(blocks, float(environment("SIGNOFF_TEMP")), reference_v), blocks
+
+
+def derive_parameters(blocks, temperature_c, reference_v):
+    """The model's parameters from the figures of the block runs."""
     # weights in units of the mean unit, the sign of the N half turned
-    gain_p = [array[f"gain_bp{plate}"] for plate in PLATES]
-    gain_n = [-array[f"gain_bn{plate}"] for plate in PLATES]
+    gain_p = [blocks[f"gain_bp{plate}"] for plate in PLATES]
+    gain_n = [-blocks[f"gain_bn{plate}"] for plate in PLATES]
     if min(gain_p + gain_n) <= 0:
         raise BenchError("array_gain: a bottom plate does not reach the top plate")
     attenuation = (sum(gain_p) + sum(gain_n)) / 2
+    if blocks["top_capacitance_f"] <= 0:
+        raise BenchError("array_gain: no top-plate capacitance")
 
     # both top plates sample kT/C, referred to the input
-    temperature = float(environment("SIGNOFF_TEMP")) + 273.15
-    ktc = math.sqrt(2 * BOLTZMANN * temperature / array["top_capacitance_f"]) / attenuation
+    temperature = temperature_c + 273.15
+    ktc = math.sqrt(2 * BOLTZMANN * temperature / blocks["top_capacitance_f"]) / attenuation
 
-    parameters = {"reference_v": float(environment("SIGNOFF_VREFP")) - float(environment("SIGNOFF_VREFN"))}
+    parameters = {"reference_v": reference_v}
     for plate, gain in zip(PLATES, gain_p):
         parameters[f"weight_p{plate}"] = 512 * gain / sum(gain_p)
     for plate, gain in zip(PLATES, gain_n):
         parameters[f"weight_n{plate}"] = 512 * gain / sum(gain_n)
     parameters.update({
         "attenuation": attenuation,
-        "tracking_time_constant_s": steps["tracking_time_constant_s"],
+        "tracking_time_constant_s": blocks["tracking_time_constant_s"],
         "ktc_noise_v_rms": ktc,
-        "settling_residue": steps["settling_residue"],
-        "comparator_offset_v": offset["offset_v"],
-        "comparator_noise_v_rms": noise["noise_mv_rms"] * 1e-3,
-        "comparator_decision_time_s": timing["decision_ns"] * 1e-9,
+        "settling_residue": blocks["settling_residue"],
+        "comparator_offset_v": blocks["offset_v"],
+        "comparator_noise_v_rms": blocks["noise_mv_rms"] * 1e-3,
+        "comparator_decision_time_s": blocks["decision_ns"] * 1e-9,
     })
-    return parameters, steps
+    return parameters
+
+
+def corner_temperature(name, limits=ROOT / "signoff/ashkip.limits.toml"):
+    """The temperature that the sign-off configuration gives the corner NAME, or None."""
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    for corner in corners:
+        if corner.get("name") == name:
+            return float(corner["temp"])
+    return None
+
+
+def conditions():
+    """The conditions of the block runs, as the header of a parameter file states them."""
+    corner = environment("SIGNOFF_CORNER")
+    temperature = float(environment("SIGNOFF_TEMP"))
+    text = (f"process {environment('SIGNOFF_PROCESS')} (res {os.environ.get('SIGNOFF_RES', 'typical')}, "
+            f"cap {os.environ.get('SIGNOFF_CAP', 'typical')}), {float(environment('SIGNOFF_VDD')):g} V and "
+            f"{temperature:g} C")
+    own = corner_temperature(corner)
+    if own is None:
+        return f"{text}, corner {corner}"
+    if own != temperature:
+        return f"{text}, the process and supply of corner {corner} with its {own:g} C moved to {temperature:g} C"
+    return f"{text}, corner {corner}"
 
 
 def write_parameters(path, parameters):
-    lines = [f"# block runs at {os.environ.get('SIGNOFF_CORNER', '')}"]
+    lines = [f"# model parameters at {conditions()}",
+             "# written by ashkip_meas.model from the ngspice block runs array_gain, core_steps, comp_offset,",
+             "# comp_noise and comp_tran, each simulated at these conditions with the extracted array"]
     lines += [f"{name} = {value:.9g}" for name, value in parameters.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -171,6 +212,7 @@ def icarus(work, bench, plusargs, closing):
 def run_model(work, parameters_path, seed):
     output = icarus(work, "tb_model", [f"+params={parameters_path}", f"+seed={seed}",
                                        f"+sine_conversions={SINE_CONVERSIONS}", f"+sine_cycles={SINE_CYCLES}",
+                                       f"+slow_conversions={SLOW_CONVERSIONS}", f"+slow_cycles={SLOW_CYCLES}",
                                        f"+ramp_per_code={RAMP_PER_CODE}"], "tb_model: records complete")
     return dict((key, float(value)) for key, value in FIGURE.findall(output))
 
@@ -180,21 +222,34 @@ def main():
     seed_text = os.environ.get("SIGNOFF_SEED", "")
     seed = int(seed_text) if seed_text else 1
 
-    parameters, steps = block_parameters(work)
+    parameters, blocks = block_parameters(work)
     parameters_path = work / "model.params"
     write_parameters(parameters_path, parameters)
-    for line in parameters_path.read_text().splitlines()[1:]:
-        print("parameter " + line.replace(" = ", ": "))
-    print(f"note: the sampled residue of tracking read {steps['tracking_residue']:.3g} of the step in the block run")
+    for line in parameters_path.read_text().splitlines():
+        if not line.startswith("#"):
+            print("parameter " + line.replace(" = ", ": "))
+    print(f"note: the sampled residue of tracking read {blocks['tracking_residue']:.3g} of the step in the block run")
     print("note: the comparator noise is an estimate from .noise, since ngspice has no periodic noise analysis")
 
     run = run_model(work, parameters_path, seed)
-    codes, windowed = spectrum.read_codes(work / "sine_codes.txt", SINE_CONVERSIONS)
+    sine_record = spectrum.read_record(work / "sine_codes.txt", SINE_CONVERSIONS)
+    windowed = sine_record["windowed"]
     if not 0.4 < windowed.mean() < 0.6:
         raise BenchError(f"the sine record holds {windowed.mean():.0%} windowed conversions, not half")
-    sine = spectrum.sine_figures(codes, SINE_CYCLES)
-    ramp_codes, _ = spectrum.read_codes(work / "ramp_codes.txt", (1024 + 4) * RAMP_PER_CODE)
-    ramp = spectrum.histogram_linearity(ramp_codes)
+    sine = spectrum.sine_figures(sine_record["code"], SINE_CYCLES)
+    ramp_record = spectrum.read_record(work / "ramp_codes.txt", (1024 + 4) * RAMP_PER_CODE)
+    ramp = spectrum.histogram_linearity(ramp_record["code"])
+
+    # quiet mode on the specification's sine, and on a slow small sine
+    quiet_record = spectrum.read_record(work / "quiet_sine_codes.txt", SINE_CONVERSIONS)
+    quiet = spectrum.quiet_figures(sine_record, quiet_record, SINE_CYCLES)
+    slow = spectrum.quiet_figures(spectrum.read_record(work / "slow_codes.txt", SLOW_CONVERSIONS),
+                                  spectrum.read_record(work / "slow_quiet_codes.txt", SLOW_CONVERSIONS),
+                                  SLOW_CYCLES)
+    narrow_codes = quiet_record["code"][quiet_record["narrow"] == 1]
+    if narrow_codes.size:
+        print(f"note: narrow conversions of the sine lie {np.min(np.abs(narrow_codes - 511.5)):.1f} LSB "
+              f"or more from mid-scale, the sine's peaks at {sine_record['code'].max() - 511.5:.1f} LSB")
 
     print(f"sine_frequency_hz = {run['sine_frequency_hz']:.2f}")
     print(f"late_decisions = {run['late_decisions']:.0f}")
@@ -204,6 +259,18 @@ def main():
     print(f"ramp_dnl_lsb = {ramp['dnl_lsb']:.3f}")
     print(f"ramp_inl_lsb = {ramp['inl_lsb']:.3f}")
     print(f"ramp_missing_codes = {ramp['missing_codes']}")
+    print(f"quiet_windowed_frames = {quiet['windowed']}")
+    print(f"quiet_narrow_frames = {quiet['narrow']}")
+    print(f"quiet_narrow_ovr = {quiet['narrow_ovr']}")
+    print(f"quiet_sndr_db = {quiet['sndr_high_db']:.2f}")
+    print(f"quiet_sndr_change_db = {abs(quiet['sndr_change_db']):.3f}")
+    print(f"quiet_sndr_shift_db = {quiet['sndr_change_db']:.3f}")
+    print(f"slow_frequency_hz = {run['slow_frequency_hz']:.2f}")
+    print(f"slow_sndr_db = {slow['sndr_low_db']:.2f}")
+    print(f"slow_decisions = {slow['decisions_low']:.3f}")
+    print(f"slow_quiet_sndr_db = {slow['sndr_high_db']:.2f}")
+    print(f"slow_quiet_decisions = {slow['decisions_high']:.3f}")
+    print(f"slow_quiet_narrow_frames = {slow['narrow']}")
 
 
 if __name__ == "__main__":

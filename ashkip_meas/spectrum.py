@@ -4,21 +4,44 @@ from pathlib import Path
 import numpy as np
 
 
-def read_codes(path, count, bits=10):
-    """Codes and window flags of a record, one "code window" pair a line."""
+FIELDS = ("code", "windowed", "ovr", "narrow", "decisions")
+
+# comparator decisions of a full, a 6-bit windowed and a narrow conversion
+DECISIONS = {"full": 10, "windowed": 6, "narrow": 4}
+
+
+def read_record(path, count, bits=10):
+    """A model record, one conversion a line: code, window flag, OVR, NARROW and comparator decisions.
+
+    Flags that contradict each other, or a decision count other than the mode's, refuse the record.
+    """
     lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
     if len(lines) != count:
         raise ValueError(f"{path}: {len(lines)} conversions, {count} expected")
-    codes = np.empty(count, dtype=int)
-    windowed = np.empty(count, dtype=int)
+    values = np.empty((count, len(FIELDS)), dtype=int)
     for number, line in enumerate(lines):
         fields = line.split()
-        if len(fields) != 2 or not all(field.isdigit() for field in fields):
-            raise ValueError(f"{path} line {number + 1} is not a code and a window flag: {line!r}")
-        codes[number], windowed[number] = int(fields[0]), int(fields[1])
-        if codes[number] >= 2**bits or windowed[number] > 1:
-            raise ValueError(f"{path} line {number + 1} is out of range: {line!r}")
-    return codes, windowed
+        if len(fields) != len(FIELDS) or not all(field.isdigit() for field in fields):
+            raise ValueError(f"{path} line {number + 1} is not {', '.join(FIELDS)}: {line!r}")
+        values[number] = [int(field) for field in fields]
+    record = {name: values[:, index] for index, name in enumerate(FIELDS)}
+
+    windowed, ovr, narrow = record["windowed"], record["ovr"], record["narrow"]
+    bad = ((record["code"] >= 2**bits) | (windowed > 1) | (ovr > 1) | (narrow > 1)
+           | (ovr > windowed) | (narrow > windowed))
+    expected = np.where(narrow == 1, DECISIONS["narrow"],
+                        np.where(windowed == 1, DECISIONS["windowed"], DECISIONS["full"]))
+    bad |= record["decisions"] != expected
+    if np.any(bad):
+        first = int(np.nonzero(bad)[0][0])
+        raise ValueError(f"{path} line {first + 1} is out of range or inconsistent: {lines[first]!r}")
+    return record
+
+
+def read_codes(path, count, bits=10):
+    """Codes and window flags of a model record."""
+    record = read_record(path, count, bits)
+    return record["code"], record["windowed"]
 
 
 def sine_figures(codes, cycles):
@@ -82,4 +105,25 @@ def histogram_linearity(codes, bits=10, minimum_hits=4):
         "inl_lsb": float(abs(inl[worst_inl])),
         "inl_code": worst_inl + 1,
         "missing_codes": int(np.sum(inner == 0)),
+    }
+
+
+def quiet_figures(low, high, cycles):
+    """The QUIET-high record of a coherent sine against the QUIET-low record of the same sine."""
+    if len(low["code"]) != len(high["code"]):
+        raise ValueError(f"records of {len(low['code'])} and {len(high['code'])} conversions")
+    if np.any(low["narrow"]):
+        raise ValueError("the QUIET-low record holds narrow conversions")
+    low_sndr = sine_figures(low["code"], cycles)["sndr_db"]
+    high_sndr = sine_figures(high["code"], cycles)["sndr_db"]
+    narrow = high["narrow"] == 1
+    return {
+        "windowed": int(high["windowed"].sum()),
+        "narrow": int(narrow.sum()),
+        "narrow_ovr": int(np.sum(narrow & (high["ovr"] == 1))),
+        "sndr_low_db": low_sndr,
+        "sndr_high_db": high_sndr,
+        "sndr_change_db": high_sndr - low_sndr,
+        "decisions_low": float(low["decisions"].mean()),
+        "decisions_high": float(high["decisions"].mean()),
     }

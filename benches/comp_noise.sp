@@ -7,11 +7,15 @@ comparator input-referred noise in the integration phase
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}
 
-* top plates of the DAC, 17.7 pF a side, held at vcm through 1 GOhm
+* top plates of the DAC, held at vcm through 1 GOhm
+* Each input is loaded with the array itself, so the top-plate capacitance is the corner's
+* extracted one. The bottom plates sit on a reference as during a conversion, those of the P half
+* on the noise source.
 vcm_src cm 0 {vcm}
-vnoise drive 0 dc 0 ac 1
-cinp drive inp 17.7p
-cinn 0 inn 17.7p
+vrefn vrefn 0 {vrefn}
+vnoise drive vrefn dc 0 ac 1
+xarrayp inp drive drive drive drive drive drive drive drive drive drive 0 cdac_half
+xarrayn inn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn 0 cdac_half
 rinp cm inp 1G
 rinn cm inn 1G
 

@@ -10,8 +10,11 @@ vinp inp_src 0 PULSE({vcm+half_step} {vcm-half_step} {period*1.25} 1n 1n {period
 vinn inn_src 0 PULSE({vcm-half_step} {vcm+half_step} {period*1.25} 1n 1n {period-1n} {2*period})
 rinp inp_src inp 1k
 rinn inn_src inn 1k
-cinp inp 0 17.7p
-cinn inn 0 17.7p
+
+* the arrays as loads, every bottom plate on a reference as during a conversion
+vrefn vrefn 0 {vrefn}
+xarrayp inp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn 0 cdac_half
+xarrayn inn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn 0 cdac_half
 
 * clock high for evaluation, through a kit buffer
 vclk clk_in 0 PULSE(0 {vdd} {first_edge} 1n 1n {period/2-1n} {period})

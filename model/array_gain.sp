@@ -41,7 +41,7 @@ vbnl bnl 0 dc {vcm} ac 0
 .control
 set num_threads=1
 
-* differential gain of each bottom plate on its own, TOPN - TOPP as the comparator sees it
+* gain of each bottom plate on its own to TOPP - TOPN, positive for the P half and negative for the N half
 foreach plate bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpl bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnl
   alter v$plate acmag = 1
   ac lin 1 1meg 1meg

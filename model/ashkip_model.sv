@@ -56,6 +56,7 @@ module ashkip_model (
     int      evaluation = 0;
     int      late_decisions = 0;
     int      decisions = 0;
+    int      trace = 0;
 
     function automatic string trimmed(input string text);
         int first;
@@ -203,6 +204,13 @@ module ashkip_model (
         if (!$value$plusargs("seed=%d", seed))
             seed = 1;
 
+        // optional record of every sample and trial, for the comparison with the transistors
+        if ($value$plusargs("trials=%s", path)) begin
+            trace = $fopen(path, "w");
+            if (trace == 0)
+                $fatal(1, "ashkip_model: cannot write %s", path);
+        end
+
         reference_v = setting("reference_v");
         require(reference_v > 0.0, "reference_v", "above 0");
         total_p = 0.0;
@@ -274,6 +282,10 @@ module ashkip_model (
         follow_input();
         sampled = bottom + ktc_noise_v_rms * gaussian();
         move_top(0.0);
+        if (trace != 0) begin
+            $fdisplay(trace, "sample %0.3f %.9e", $realtime, sampled);
+            $fflush(trace);
+        end
     end
 
     // top plates, a fraction of the last step still unsettled
@@ -292,15 +304,24 @@ module ashkip_model (
     // comparator; a decision later than the evaluation half is lost and the latch keeps its state
     always @(posedge cmp_clk) begin
         real top;
+        real step;
+        real noise;
         real input_level;
         bit  decision;
         int  this_evaluation;
 
         top = target;
+        step = 0.0;
         if (evaluation_half == 0.0 || $realtime - changed_at <= 1.01 * evaluation_half)
-            top += settling_residue * (previous_target - target);
-        input_level = top - comparator_offset_v + comparator_noise_v_rms * gaussian();
+            step = previous_target - target;
+        top += settling_residue * step;
+        noise = comparator_noise_v_rms * gaussian();
+        input_level = top - comparator_offset_v + noise;
         decision = input_level >= 0.0;
+        if (trace != 0) begin
+            $fdisplay(trace, "trial %0.3f %.9e %.9e %.9e %0d", $realtime, top, noise, step, decision);
+            $fflush(trace);
+        end
         evaluation++;
         decisions++;
         this_evaluation = evaluation;

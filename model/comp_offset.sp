@@ -4,13 +4,15 @@
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}
 
-* top plates of the DAC through 1 kOhm
+* top plates of the DAC through 1 kOhm, loaded with the arrays
+* every bottom plate sits on a reference, as during a conversion
 vinp inp_source 0 {vcm}
 vinn inn_source 0 {vcm}
 rinp inp_source inp 1k
 rinn inn_source inn 1k
-cinp inp 0 17.7p
-cinn inn 0 17.7p
+vrefn vrefn 0 {vrefn}
+xarrayp inp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn 0 cdac_half
+xarrayn inn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn 0 cdac_half
 
 * one reset and one evaluation
 vclk clk_in 0 pulse(0 {vdd} {tc/2} 1n 1n {tc/2-1n} {2*tc})
