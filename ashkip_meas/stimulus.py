@@ -8,25 +8,45 @@ CYCLES = 12
 FIRST_BIT_CYCLE = 2
 CARRIES = (128, 256, 512, 768)
 BRACKET = 2
+DECIDE_MARGIN = 0.25
 OTHER_SIDE = 8
 
 
-def dacforce_frames():
+def dacforce_frames(inputs=None, carries=CARRIES):
     """Input (in LSB from mid-scale) and forced codes of each frame of the dacforce bench.
 
-    Each carry code is tested 2 LSB below and above its flip. Between its cycles a
-    code 8 LSB on the other side of the input is forced, so the expected decisions
-    alternate and a CMP_OUT one cycle late reads inverted.
+    Each carry code is tested below and above its flip, by default 2 LSB either side of
+    the ideal one; inputs gives the inputs instead, two a carry, lower first. Between the
+    carry's cycles a code 8 LSB on the other side of the input is forced, so the expected
+    decisions alternate and a CMP_OUT one cycle late reads inverted.
     """
+    if inputs is None:
+        inputs = [carry - FULL_SCALE // 2 + BRACKET * side for carry in carries for side in (-1, 1)]
+    if len(inputs) != 2 * len(carries):
+        raise ValueError(f"{len(inputs)} inputs, the bench takes two for each of {len(carries)} carries")
     frames = []
-    for carry in CARRIES:
-        for side in (-1, 1):
+    for number, carry in enumerate(carries):
+        below, above = inputs[2 * number], inputs[2 * number + 1]
+        if max(abs(below - carry + FULL_SCALE // 2), abs(above - carry + FULL_SCALE // 2)) >= OTHER_SIDE:
+            raise ValueError(f"inputs {below} and {above} LSB are not within {OTHER_SIDE} LSB of code {carry}")
+        if below >= above:
+            raise ValueError(f"inputs {below} and {above} LSB of code {carry} are not in rising order")
+        for side, input_lsb in ((-1, below), (1, above)):
             other = carry + OTHER_SIDE * side
             codes = [carry if cycle % 2 == 0 else other for cycle in range(CYCLES - FIRST_BIT_CYCLE)]
-            frames.append((carry - FULL_SCALE // 2 + BRACKET * side, codes))
+            frames.append((input_lsb, codes))
     last_input, _ = frames[-1]
     frames.append((last_input, [FULL_SCALE // 2] * (CYCLES - FIRST_BIT_CYCLE)))
     return frames
+
+
+def decide_inputs(flips_lsb, margin=DECIDE_MARGIN):
+    """Inputs margin LSB either side of each carry's DAC threshold, in the order of dacforce_frames."""
+    if len(flips_lsb) != len(CARRIES):
+        raise ValueError(f"{len(flips_lsb)} thresholds for {len(CARRIES)} carries")
+    if margin <= 0:
+        raise ValueError(f"margin {margin} LSB is not positive")
+    return [float(flip) + margin * side for flip in flips_lsb for side in (-1, 1)]
 
 
 def expected_decision(input_lsb, code):
@@ -40,9 +60,10 @@ def pwl(points):
     return f"PWL({body})"
 
 
-def dacforce_deck(edge=1e-9):
+def dacforce_deck(edge=1e-9, frames=None):
     """SPICE sources for the dacforce bench: code bits into code_in<bit>, input halves into inp_in and inn_in."""
-    frames = dacforce_frames()
+    if frames is None:
+        frames = dacforce_frames()
     bit_points = [[(0.0, "0")] for _ in range(BITS)]
     level = [0] * BITS
     input_points = []
@@ -58,8 +79,9 @@ def dacforce_deck(edge=1e-9):
                     new = "{vdd}" if value else "0"
                     bit_points[bit] += [(change, old), (change + edge, new)]
                     level[bit] = value
-        half = f"{{vcm + ({input_lsb})*(vrefp-vrefn)/1024}}"
-        other = f"{{vcm - ({input_lsb})*(vrefp-vrefn)/1024}}"
+        written = f"{input_lsb}" if float(input_lsb).is_integer() else f"{input_lsb:.6f}"
+        half = f"{{vcm + ({written})*(vrefp-vrefn)/1024}}"
+        other = f"{{vcm - ({written})*(vrefp-vrefn)/1024}}"
         if number == 0:
             input_points.append((0.0, half, other))
         else:

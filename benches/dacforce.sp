@@ -1,11 +1,12 @@
-ashkip dacforce: flip points of the carry codes 128, 256, 512 and 768 in DAC-force mode
+ashkip dacforce: DAC thresholds and decisions of the carry codes 128, 256, 512 and 768 in DAC-force mode
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
 .include ../spice/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include converter.spice
 
-* code bits and input halves, written by ashkip_meas.stimulus
+* code bits and input halves, written by ashkip_meas.stimulus. The bench's command writes its
+* own in their place for each of its two runs.
 .include ../build/stim/dacforce.spice
 
 vfull full_in 0 0
@@ -17,17 +18,18 @@ set num_threads=1
 shell bash $ROOT/scripts/check_cosim.sh
 
 * KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
-* xtrtol 7 keeps the truncation tolerance that ngspice lowers to 1 for XSPICE devices.
-set xtrtol=7
+* ngspice's own truncation tolerance for XSPICE devices (trtol 1) is kept. With xtrtol=7 some
+* decisions at 0.5 LSB never resolved at ff_hot, both latch nodes held near VDDA/2.
 option klu
 option reltol=1e-3
 option method=gear
-save v(inp_in) v(inn_in) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.trk) v(cmp_out)
+save v(inp_in) v(inn_in) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.trk) v(cmp_out) v(xdut.cmp_clk) v(xdut.xcore.xcomparator.latp) v(xdut.xcore.xcomparator.latn)
 tran 2n 79u 0 10n
 linearize
 * input at the source, ahead of the 1 kOhm, because the pins carry the switches' kickback
 let vdiff = v(inp_in) - v(inn_in)
 let topdiff = v(xdut.xcore.topn) - v(xdut.xcore.topp)
 wrdata dacforce.txt vdiff topdiff v(xdut.trk) v(cmp_out)
+wrdata dacforce_latch.txt v(xdut.cmp_clk) v(xdut.trk) v(xdut.xcore.xcomparator.latp) v(xdut.xcore.xcomparator.latn)
 .endc
 .end

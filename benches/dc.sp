@@ -41,16 +41,17 @@ set num_threads=1
 shell bash $ROOT/scripts/check_cosim.sh
 
 * KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
-* xtrtol 7 keeps the truncation tolerance that ngspice lowers to 1 for XSPICE devices.
-set xtrtol=7
+* ngspice's own truncation tolerance for XSPICE devices (trtol 1) is kept. With xtrtol=7 some
+* decisions at 0.5 LSB never resolved at ff_hot, both latch nodes held near VDDA/2.
 option klu
 option reltol=1e-3
 option method=gear
-save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(xdut.cmp_clk) v(xdut.xcore.xcomparator.latp) v(xdut.xcore.xcomparator.latn)
 tran 5n 97.7u 0 10n
 linearize
 * input at the source, ahead of the 1 kOhm, because the pins carry the switches' kickback
 let vdiff = v(inp_in) - v(inn_in)
 wrdata dc.txt vdiff v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+wrdata dc_latch.txt v(xdut.cmp_clk) v(xdut.trk) v(xdut.xcore.xcomparator.latp) v(xdut.xcore.xcomparator.latn)
 .endc
 .end

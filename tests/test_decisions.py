@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ashkip_meas import decisions
+from ashkip_meas import decisions, latch
 from ashkip_meas.wrdata import MeasurementError
 from test_meas import VDD, square, write
 
@@ -66,3 +66,71 @@ def test_main_counts_and_refuses_missing_data(tmp_path, monkeypatch, capsys):
     assert "wrong_decisions = 1" in out
     assert "evaluations = 20" in out
     assert decisions.main(["missing.txt"]) == 1
+
+
+def latch_record(splits, frames=2):
+    """Latch nodes precharged to VDD outside each evaluation and split by the given amounts inside it."""
+    time, vectors = record([0.0] * len(splits), [0] * len(splits), frames)
+    latp = np.full_like(time, VDD)
+    latn = np.full_like(time, VDD)
+    pulses = [(12 * frame + cycle + 0.5, 12 * frame + cycle + 1.0) for frame in range(frames) for cycle in range(2, 12)]
+    for (rise, fall), split in zip(pulses, splits):
+        inside = (time >= rise + 0.05) & (time < fall)
+        latp[inside] = 0.5 * (VDD + split)
+        latn[inside] = 0.5 * (VDD - split)
+    vectors.update(latp=latp, latn=latn)
+    return time, vectors
+
+
+@pytest.mark.parametrize("stuck", [3, 17])
+def test_latch_split_finds_the_unresolved_decision(stuck, monkeypatch):
+    monkeypatch.setattr(decisions, "LATCH_BEFORE", 0.02)
+    splits = [VDD * (-1) ** number for number in range(20)]
+    splits[stuck] = 0.01
+    time, vectors = latch_record(splits)
+    rows = decisions.latch_splits(time, vectors, VDD, period=PERIOD)
+    assert len(rows) == 20
+    assert [row[3] for row in rows] == pytest.approx([abs(split) for split in splits])
+    assert [(row[0], row[1]) for row in decisions.unresolved(rows, 0.5 * VDD)] == [divmod(stuck, 10)]
+
+
+def test_latch_split_is_read_before_the_precharge(monkeypatch):
+    monkeypatch.setattr(decisions, "LATCH_BEFORE", 0.02)
+    time, vectors = latch_record([VDD] * 20)
+    rows = decisions.latch_splits(time, vectors, VDD, period=PERIOD)
+    for frame, number, at, split in rows:
+        assert (at - 0.5) % 1.0 == pytest.approx(0.48, abs=0.01)
+    assert decisions.unresolved(rows, 0.5 * VDD) == []
+
+
+def test_latch_limit_splits_near_half_vdd():
+    rows = [(0, 0, 1.0, 0.45 * VDD), (0, 1, 2.0, 0.55 * VDD)]
+    assert decisions.unresolved(rows, decisions.LATCH_FRACTION * VDD) == rows[:1]
+    with pytest.raises(MeasurementError, match="not positive"):
+        decisions.unresolved(rows, 0.0)
+
+
+def test_latch_reading_inside_a_short_evaluation_fails(monkeypatch):
+    monkeypatch.setattr(decisions, "LATCH_BEFORE", 0.6)
+    time, vectors = latch_record([VDD] * 20)
+    with pytest.raises(MeasurementError, match="too short"):
+        decisions.latch_splits(time, vectors, VDD, period=PERIOD)
+
+
+def test_latch_main_counts_and_refuses_missing_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(decisions, "LATCH_BEFORE", 0.02)
+    splits = [VDD] * 20
+    splits[4] = splits[11] = 0.05
+    time, vectors = latch_record(splits)
+    write(tmp_path / "latch.txt", [time] + [vectors[name] for name in decisions.LATCH_NAMES])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr(latch.stimulus, "PERIOD", PERIOD)
+    assert latch.main(["latch.txt"]) == 0
+    out = capsys.readouterr().out
+    assert "unresolved_decisions = 2" in out
+    assert "latch_evaluations = 20" in out
+    assert "latch_split_min_v = 0.0500" in out
+    assert latch.main(["missing.txt"]) == 1
+    (tmp_path / "short.txt").write_text("0 0 0 0\n")
+    assert latch.main(["short.txt"]) == 1
