@@ -71,7 +71,7 @@ step-sweep: all
 # The configurations run side by side, because the array's own sign-off is mostly one core and
 # would otherwise follow the converter's on CI's critical path. Each log is printed whole.
 test: all
-	python3 -m pytest -q tests
+	python3 -m pytest -q -n 8 tests
 	@mkdir -p build/test
 	@status=0; pids=""; configs=""; \
 	for config in signoff/*.toml; do \

@@ -5,6 +5,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
 rows and the plan. Each finding below was worked as a concrete case, and the plan was changed to
 fix it. The last column names the test or run that covers the finding.
 
+R1 to R15 come from the review of the first plan and of the first build. R16 to R20 and R26 come
+from a review of the landed design, and R21 to R25 from the review of the next change (quiet
+mode, drawn leaves, drawn core) before it was built. R18 and R23 to R25 belong to the drawn
+leaves and the drawn core, which are not built yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 28 9 28 31
@@ -150,13 +155,106 @@ fix it. The last column names the test or run that covers the finding.
        it. The centroid check states the exception for CL.
      - The pytest test of the placement table printed by the layout script.
    * - R16
-     - Found in simulation. At ff_hot the ``dc`` and ``conv`` benches read some mid-code inputs
-       one code off in both directions. With ``set xtrtol=7`` the comparator's regeneration is
-       stepped so coarsely that the latch settles on the wrong side of a 0.5 LSB input.
-     - costs dc_codes margin and model_match margin at ff_hot
-     - None in CI, where a tighter truncation tolerance costs about 40 % more CPU in every
-       co-simulated run. The ff_hot figures of the co-simulated benches carry the error, and
-       the README and the datasheet say so.
-     - The review run of the comparator's decisions at ff_hot (Review runs, Comparator
-       decisions at ff_hot): 6 of 84 decisions wrong with the bench settings, none with
-       ngspice's own truncation tolerance, every code exact.
+     - The comparator does not decide at ff_hot in the co-simulated decks. With ``set xtrtol=7``
+       2 to 6 decisions of a ``dc`` run at 0.5 LSB left both latch nodes near 0.98 V through the
+       whole evaluation, so the output kept the previous decision and mid-code inputs read one
+       code off.
+     - a figure carries a simulator error
+     - The co-simulated decks keep ngspice's own truncation tolerance for XSPICE devices. Each of
+       ``dc``, ``conv`` and ``dacforce`` prints unresolved_decisions, the evaluations whose
+       latch nodes are less than VDDA/2 apart 10 ns before the comparator clock falls, with a
+       project row of bound 0 at every corner (dc_unresolved, conv_unresolved,
+       dacforce_unresolved).
+     - The three rows in ``signoff run``. ``dc`` at ff_hot reads every code exactly with no
+       unresolved decision, and the same deck with ``set xtrtol=7`` counted 5 of 84 and read 6
+       of its 10 codes one off (one-off run through ``signoff sim``).
+   * - R17
+     - A full-scale input step just before a windowed frame samples drives the top plates past
+       both rails, because the DAC holds the old window from cycle 2.
+     - costs margin
+     - ``make step-sweep`` steps the input from code 1000 to 20 and back 600 ns before a
+       windowed frame samples, at ss_cold and ff_hot. The windowed result saturates with OVR
+       and the next full code is exact, but a plate reaches 0.58 to 0.63 V below VSS and 2.08 V
+       above it for 8.0 us, which passes the junction and drain ratings of the kit's 1.8 V
+       devices in ``top_reset``. No mitigation is built: a range check costs the energy ratio
+       its bound, and holding mid-scale through the skipped cycles only shortens the excursion
+       (Design failures, Top plates beyond the rails after a full-scale step). The datasheet
+       states the condition.
+     - The four ``step_window`` runs of ``make step-sweep``, outside CI (Control views and
+       reference runs, Full-scale step into a windowed frame). Open: the device ratings are
+       passed while the condition holds.
+   * - R18
+     - ``top_reset`` leaks at ff_hot with a top plate near a rail, about 0.26 LSB over the first
+       bit cycle for inputs within about 130 codes of a rail.
+     - costs dc_codes margin
+     - A standard-threshold or longer device, before ``top_reset`` is drawn.
+     - Not built yet. The model's trial comparison in ``model_dc`` at ff_hot shows the full
+       conversions of codes 5 and 1018 off by a constant -0.5 and +0.6 mV (about 0.2 LSB) over
+       every trial, and their windowed repeats not, as this leak predicts.
+   * - R19
+     - comp_energy is measured at one DC code, where the windowed frame toggles the SR latch once
+       against five times in the full frame, so 0.568 is below the 0.6 that gating alone gives.
+     - misleads
+     - A project row, comp_energy_sine, takes the ratio from VDDA of the co-simulated ``conv``
+       run at tt, the mean windowed frame over the mean full frame, with the step frames left
+       out. A fit over its frames gives about 0.36 pJ an evaluation and 0.056 pJ a change of the
+       SR latch, which accounts for 0.568 at code 411.
+     - comp_energy_sine in ``signoff run``, 0.579 at tt (``conv``).
+   * - R20
+     - Flip points and carry DNL never use a decision, and the model comparison cannot see the
+       model's non-ideal parameters, because it compares mid-code inputs.
+     - misleads
+     - ``dacforce`` calls its interpolated figures DAC thresholds, and a second part converts
+       inputs 0.25 LSB either side of each one, common offset included, where CMP_OUT on the
+       carry code must change (dacforce_decided). ``model_dc`` compares the model's top-plate
+       difference with the transistors' at each of its 84 trials (model_trial_noise,
+       model_trial_settling). pytest tests cover the derivation of the parameters and the
+       model's offset direction and noise.
+     - dacforce_decided, model_trial_noise and model_trial_settling at every corner in
+       ``signoff run``. One-off runs of the model with twice the comparator noise read a noise
+       ratio of 2.23 to 2.24 (bound 1.6), and with ten times the settling residue 0.23 to
+       0.26 LSB (bound 0.1 LSB). tests/test_model_parameters.py and tests/test_model.py.
+   * - R21
+     - The specification's sine goes narrow at its peaks, where consecutive samples differ by
+       0.93 LSB, so a row asking for no narrow frame on it cannot pass.
+     - a planned row cannot pass
+     - The model rows count the narrow frames, require none with OVR and an SNDR within 0.2 dB
+       of the QUIET-low record.
+     - quiet_narrow_frames, quiet_narrow_ovr and quiet_sndr_change_db from the ``model`` bench
+       at every corner.
+   * - R22
+     - The narrow energy ratio in the transistor view needs four frames of ``power``, about
+       1,580 s, which pushes CI to 33 minutes.
+     - CI misses its aim
+     - The ratio comes from VDDA of the co-simulated ``quiet`` bench at tt, and ``power`` stays
+       at two frames.
+     - quiet_energy in ``signoff run``, and the CI wall time in the README.
+   * - R23
+     - Drawn leaves disarm both planted circuit faults, which patch the schematics only.
+     - sign-off fails
+     - Each patch makes the same slip in the schematic and in the layout script.
+     - Not built yet: no leaf but the array is drawn.
+   * - R24
+     - A drawn core listed in place of its leaves leaves benches without subcircuits.
+     - blocks comp_noise, sndr, model_match
+     - The leaves stay listed with their layout keys, and the core is signed off in its own
+       configuration.
+     - Not built yet: the core is not drawn.
+   * - R25
+     - The 6 uW energy target blames the bottom wiring for too much, and 0.84 uW of the
+       reference power has no owner.
+     - misleads
+     - A one-off breakdown run first, then a budget for each supply.
+     - Not run yet.
+   * - R26
+     - check_setup on the routed control reported cmp_clk with no output delay and one
+       unconstrained endpoint, cmp was timed from CLK with 100 ns, the code outputs were not
+       timed against the evaluation, and one nominal RC extraction served both corners.
+     - misleads
+     - cmp_clk is a generated clock on its port, cmp is timed from it with 59.71 ns (the
+       comparator's 9.71 ns at ss_cold and 50 ns for the SR latch and wiring), the code outputs
+       must arrive 350 ns before cmp_clk rises, and each corner is timed in its own session on
+       its own extraction (maximum RC at slow, minimum at fast). The output delay on cmp_clk is
+       recorded but not timed, because OpenSTA forms no data path to a clock's own port.
+     - flow_unconstrained in ``signoff run``, 0 endpoints, and the path behind each slack in
+       the README.

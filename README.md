@@ -4,8 +4,12 @@ Ashkip is a 10-bit, 104 kS/s fully differential SAR ADC on SKY130 (sky130A) for 
 channels, running from 1.62 to 1.98 V over -40 to 125 C. It saves comparator energy by reduced
 switching. Odd conversions resolve all ten bits. Each even conversion starts from a base, the
 previous code less 32 clamped to 0 to 960, and resolves only a 6-bit window above it, while the
-comparator and SAR register clocks are gated for the four skipped cycles. An input outside the
-window saturates at its edge, so the window holds for full-scale sines below about 1.03 kHz.
+comparator and SAR register clocks are gated for the four skipped cycles. The window spans the
+previous code less 32 to the previous code plus 31. An input outside it saturates at its edge and
+raises OVR, so the window holds for full-scale sines below 31 fs/(1024 pi), about 1.00 kHz. With
+QUIET high, a windowed conversion whose two preceding results differ by at most 3 LSB, neither
+with OVR, resolves a 4-bit window (the previous code less 8 to plus 7) and gates the comparator
+for six cycles. NARROW marks its result.
 
 ```
  VINP, VINN ---- tgate (one per bottom plate) ----+
@@ -14,7 +18,7 @@ window saturates at its edge, so the window holds for full-scale sines below abo
                         ^ code, track             |  top plates TOPP, TOPN
  VCM ----------- top_reset -----------------------+---- comparator (StrongARM and SR latch) -- decision
                         ^ sample                                 ^ cmp_clk (gated)
- CLK, RST_N, FULL, DACFORCE, DAC_CODE[9:0] -- ashkip_ctrl (sky130_fd_sc_hd cells) -- DOUT[9:0], EOC, WIN, CMP_OUT
+ CLK, RST_N, FULL, DACFORCE, DAC_CODE[9:0], QUIET -- ashkip_ctrl (sky130_fd_sc_hd cells) -- DOUT[9:0], EOC, WIN, OVR, NARROW, CMP_OUT
 ```
 
 ## Results
@@ -132,7 +136,7 @@ past both edges where the count had been lost and counted every cycle.
 | `tb/` | logic bench of the control around the model, and the reset test of the gate netlist |
 | `flow/` | OpenROAD flow configuration and timing constraints of the control |
 | `benches/` | ngspice decks of the sign-off benches |
-| `ashkip_meas/` | measurement package (codes, expected codes, DNL, flip points, power, spectra and histograms, the model and flow benches) |
+| `ashkip_meas/` | measurement package (codes, expected codes, quiet-mode results, DNL, DAC thresholds and decisions, latch resolution, power and comparator energy, spectra and histograms, the model and flow benches) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/`, `review/`, `views/` | configurations and decks run outside CI: the crossings, the review runs, and the view comparison with the step sweep |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
@@ -144,7 +148,8 @@ past both edges where the count had been lost and counted every cycle.
     make test       # pytest, then signoff run on each configuration in signoff/
     make crossings  # the shortest benches at the crossings of the operating range, outside CI
     make sim-gates  # both views of the control at tt and ss_cold, compared cycle by cycle (hours)
-    make step-sweep # an 800 LSB input step in each cycle of a frame at tt and ff_hot
+    make step-sweep # an 800 LSB input step in each cycle of a frame at tt and ff_hot, then
+                    # full-scale steps into a windowed frame at ss_cold and ff_hot
     make model      # the real-number model at ss_cold, parameterised from block runs
     make logic      # the logic bench and the reset test in Icarus
     make flow       # the control through the OpenROAD flow, with its slack at slow and fast corners
@@ -157,7 +162,7 @@ array into build/layout. Nothing under build/ is committed.
 
 The project needs ngspice 45 with XSPICE and Icarus co-simulation (d_cosim, ivlng), xschem,
 Yosys with read_slang, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD with the
-OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy, pytest and matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command.
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy, pytest, pytest-xdist and matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command.
 `signoff run` judges every bench at every corner against the specification's locked rows, and
 only SIGNOFF PASS on its last line is signed off. `.ci/run` installs the Python packages, checks
 that the tools are there and runs `make test`.

@@ -7,11 +7,17 @@ differential and an LSB of 2.93 mV.
 
 The converter saves comparator energy by reduced switching. Conversions alternate between two
 modes. A full conversion resolves all ten bits. The windowed conversion that follows takes a base
-code, the previous result less 32 clamped to 0 to 960, and resolves only a 6-bit window above it.
-During the four bit cycles that it skips, the comparator clock and the SAR register clock are
-gated. An input outside the window saturates at the window's edge, so a windowed result is exact
-only while the input moves less than 32 LSB between samples. A full-scale sine meets this below
-fs/(32 pi), about 1.03 kHz.
+code, the previous result less 32 clamped to 0 to 960, and resolves only a 6-bit window above it,
+so the window spans the previous result less 32 to the previous result plus 31. During the four
+bit cycles that it skips, the comparator clock and the SAR register clock are gated. An input
+outside the window saturates at the window's edge and raises OVR, so a windowed result is exact
+only while the input rises by at most 31 LSB or falls by at most 32 LSB between samples. A
+full-scale sine meets this below 31 fs/(1024 pi), about 1.00 kHz. The specification's test
+sine, -0.5 dBFS at 1028.3 Hz, moves at most 30 LSB a sample and stays inside.
+
+With QUIET high, a slow input is converted with a narrower window still. A windowed conversion
+whose two preceding results differ by at most 3 LSB resolves a 4-bit window, the previous result
+less 8 to the previous result plus 7, and gates the comparator for six of its ten bit cycles.
 
 The analog core is two binary arrays of 512 MIM units (one for each input), transmission-gate
 sampling switches on the bottom plates, a top-plate reset to VCM, bottom-plate switches to VREFP
@@ -35,7 +41,10 @@ sky130_fd_sc_hd cells.
 | DAC_CODE[9:0] | input | code forced in the DAC-force test mode |
 | DOUT[9:0] | output | conversion result, straight binary |
 | EOC | output | high for one cycle when DOUT is new |
-| WIN | output | high when DOUT came from a windowed conversion |
+| WIN | output | high when DOUT came from a windowed conversion (6-bit or narrow) |
+| QUIET | input | high enables the narrow window on quiet inputs |
+| OVR | output | high when every window decision of the conversion in DOUT went the same way, so the input may lie beyond the window |
+| NARROW | output | high when DOUT came from a narrow (4-bit) window |
 | CMP_OUT | output | comparator decision of the previous bit cycle |
 
 Every input and output is a CMOS level on VDDD. VDDA and VDDD are separate pins so that the
@@ -43,8 +52,8 @@ comparator's energy can be measured alone, and they are normally tied to the sam
 
 RST_N clears every register asynchronously, but it must be released in step with CLK, because
 the control has no reset synchroniser. The timing of the control assumes that RST_N, FULL,
-DACFORCE and DAC_CODE come from registers on the same CLK, and that RST_N, FULL and DACFORCE
-change between 0.3 ns and 200 ns after a rising edge and DAC_CODE between 0.3 ns and 600 ns after
+DACFORCE, QUIET and DAC_CODE come from registers on the same CLK, and that RST_N, FULL, DACFORCE
+and QUIET change between 0.3 ns and 200 ns after a rising edge and DAC_CODE between 0.3 ns and 600 ns after
 it. A reset released from an unrelated clock domain needs a two-stage
 synchroniser on the chip side.
 
@@ -55,11 +64,14 @@ and sampled at the falling CLK edge in cycle 1. Each bit cycle applies its trial
 half of CLK and evaluates the comparator in the low half, and the decision is registered at the
 next rising edge.
 
-| cycles | full conversion | windowed conversion |
-|---|---|---|
-| 0 to 1 | track | track, base computed |
-| 2 to 5 | bits 9 to 6 | standby, comparator and SAR clocks gated |
-| 6 to 11 | bits 5 to 0 | window bits 5 to 0 |
+| cycles | full conversion | 6-bit windowed conversion | narrow conversion |
+|---|---|---|---|
+| 0 to 1 | track | track, base computed | track, base computed |
+| 2 to 5 | bits 9 to 6 | standby, DAC at base + 32 | standby, DAC at base + 8 |
+| 6 to 7 | bits 5 and 4 | window bits 5 and 4 | standby, DAC at base + 8 |
+| 8 to 11 | bits 3 to 0 | window bits 3 to 0 | window bits 3 to 0 |
+
+In standby the comparator clock and the SAR register clock are gated.
 
 ```
 cycle      |  0  |  1  |  2  |  3  | ... | 10  | 11  |  0  |
@@ -71,11 +83,42 @@ EOC        ____________________________________________|‾‾‾‾‾|
 DOUT, WIN  =========== previous result ================X new
 ```
 
-DOUT, EOC and WIN change at the rising CLK edge that starts the next frame, so a result is read
-on the rising edge at the end of the cycle in which EOC is high. In a windowed frame cmp_clk has
-six pulses (cycles 6 to 11) instead of ten. Conversions alternate full and windowed. The first
-conversion after reset, every conversion while FULL is high and the first after FULL or DACFORCE
-falls are full. FULL and DACFORCE are sampled at the rising edge that starts cycle 0.
+DOUT, EOC, WIN, OVR and NARROW change at the rising CLK edge that starts the next frame, so a
+result is read on the rising edge at the end of the cycle in which EOC is high. In a 6-bit
+windowed frame cmp_clk has six pulses (cycles 6 to 11) instead of ten, and in a narrow frame four
+(cycles 8 to 11). Conversions alternate full and windowed. The first conversion after reset,
+every conversion while FULL is high and the first after FULL or DACFORCE falls are full. FULL,
+DACFORCE and QUIET are sampled at the rising edge that starts cycle 0.
+
+### Quiet mode
+
+A windowed conversion is narrow when all of these hold at the rising edge that starts it:
+
+- QUIET has been high at every rising edge from the one that loaded the earlier of the last two
+  results up to this one;
+- the last two results differ by at most 3 LSB;
+- neither of them had OVR set;
+- no forced frame and no reset came between them.
+
+A narrow conversion takes base = clamp(previous result - 8, 0, 1008) and returns base + w, with w
+from 0 to 15. It follows inputs that move up to 7 LSB a sample, so it suits slow sensor signals.
+After reset with QUIET high the frames run full, 6-bit, full, narrow, full, narrow and so on while
+the input stays quiet. A result with OVR set, a step of more than 3 LSB between the last two
+results, QUIET low at any rising edge, a forced frame or a reset returns the next windowed
+conversion to the 6-bit window. OVR is high after a windowed conversion (6-bit or narrow) whose
+result lies at either edge of its window, because every decision then went the same way, and is
+low after a full conversion.
+
+### Input steps
+
+A windowed conversion holds the DAC at the window of the previous result from cycle 2, before any
+decision. When the input steps by more than about 730 LSB between two consecutive samples with
+the window on, the top plates are driven past the supply rails until the end of that frame, up to
+0.63 V below VSS and 0.46 V above VDD for 8.0 us at ss_cold. The result saturates at its window's
+edge with OVR set, and the next full conversion is exact, but the switches of the top-plate reset
+then exceed the voltage ratings of the kit's 1.8 V devices (junction forward bias above 0.3 V,
+more than 1.95 V from drain to source or gate to drain). A system whose input can step this far
+between samples holds FULL high, which keeps every trial code within 512 LSB of the input.
 
 | parameter | value |
 |---|---|
@@ -107,20 +150,26 @@ parameters the same run took from the blocks at that corner.
 | DNL, code histogram | ramp, 16 conversions a code, every code | | 0.25 LSB | 0.31 LSB (ff_hot) | | model | `model` |
 | INL, code histogram | same ramp, end points | | 0.23 LSB | 0.31 LSB (ff_hot) | | model | `model` |
 | missing codes | same ramp | | 0 | 0 | | model | `model` |
-| DC code error | codes 5, 301, 722 and 1018, full and windowed | 0 LSB (tt) | 0 LSB | 1 LSB (ff_hot) | at most 2 LSB | transistors | `dc` |
+| DC code error | codes 5, 301, 722 and 1018, full and windowed | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | transistors | `dc` |
 | conversion code error | sine near the window limit, step beyond the window and back | 1 LSB | 1 LSB | 1 LSB | at most 2 LSB | transistors | `conv` |
+| code error with QUIET high | slow ramp with narrow frames, step beyond the narrow window | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB (project) | transistors | `quiet` |
+| unresolved comparator decisions | every evaluation of `dc`, `conv` and `dacforce` | 0 | 0 | 0 | 0 (project) | transistors | `dc`, `conv`, `dacforce` |
 | DNL at the major carries | 20 fixed-seed mismatch samples, untrimmed | | | 0.119 LSB (tt) | at most 0.8 LSB | transistors | `dnl` |
 | DAC-force flip error | carries 128, 256, 512, 768, common offset removed | 0.053 LSB (ff_hot) | 0.056 LSB | 0.061 LSB (ss_cold) | at most 1 LSB | transistors | `dacforce` |
 | comparator input-referred noise | .noise estimate at the evaluation operating point | 0.188 mV (ss_cold) | 0.254 mV | 0.343 mV (ff_hot) | at most 0.8 mV rms | transistors | `comp_noise` |
 | comparator decision time | 0.1 LSB overdrive | 6.06 ns (ff_hot) | 7.55 ns | 9.71 ns (ss_cold) | | transistors | `comp_tran` in `model` |
 | total power | 104 kS/s, reference charge included | | 8.20 uW | | at most 20 uW | transistors | `power` |
-| comparator energy ratio | windowed over full conversion | | 0.568 | | at most 0.70 | transistors | `power` |
-| model against transistors | worst code difference on the `dc` inputs | 0 LSB (tt) | 0 LSB | 1 LSB (ff_hot) | at most 1 LSB | both | `model_dc` |
+| comparator energy ratio | windowed over full conversion, code 411 | | 0.568 | | at most 0.70 | transistors | `power` |
+| comparator energy ratio | windowed over full conversion, mean over the `conv` sine | | 0.579 | | at most 0.70 (project) | transistors | `conv` |
+| comparator energy ratio | narrow over full conversion | | 0.405 | | at most 0.45 (project) | transistors | `quiet` |
+| narrow conversions | specification's sine with QUIET high, of 4,096 windowed | 305 | 305 | 307 (ff_hot) | at least 100 (project) | model | `model` |
+| SNDR change with QUIET high | same sine, against QUIET low | 0.004 dB (ff_hot) | 0.037 dB | 0.037 dB (tt) | at most 0.2 dB (project) | model | `model` |
+| model against transistors | worst code difference on the `dc` inputs | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | both | `model_dc` |
+| model against transistors, trials | rms of the top-plate difference less the transistors', over the comparator noise | 1.259 (tt) | 1.259 | 1.326 (ff_hot) | at most 1.6 (project) | both | `model_dc` |
+| model against transistors, settling | the model's settling residue less the transistors', 256 LSB step | 0.0001 LSB (ss_cold) | 0.014 LSB | 0.017 LSB (ff_hot) | at most 0.1 LSB (project) | both | `model_dc` |
 
-The DC code errors of 1 LSB at ff_hot are mid-code inputs that read one code off, in both
-directions. They come from the truncation tolerance of the CI benches (`set xtrtol=7`): with
-ngspice's own tolerance the same run read every code exactly. The model does not show them, so
-the model-against-transistor figure at ff_hot carries the same error.
+The 1 LSB errors of `conv` are inputs just above a code transition, by 0.10 and 0.04 LSB at every
+corner, and by 0.20 LSB for one windowed input at ss_cold.
 
 ## Power
 
@@ -134,8 +183,12 @@ transistor view of the control (`power`).
 | VDDA | 0.33 uW | comparator and its clock buffer |
 | total | 8.20 uW | |
 
-A windowed conversion takes 0.568 of a full conversion's comparator energy, because the
-comparator clock is gated in the four skipped cycles.
+A windowed conversion takes 0.568 of a full conversion's comparator energy at code 411. Gating
+alone would give 0.6, because a windowed conversion evaluates the comparator 6 times against 10.
+Each evaluation costs about 0.36 pJ and each change of the SR latch's state about 0.056 pJ more
+(a fit over the frames of the `conv` run at tt). At code 411 the full frame changes the latch
+five times and the windowed frame once, hence 0.568. Over the `conv` sine the ratio is 0.579 at
+tt. A narrow conversion evaluates 4 times and takes 0.405 of a full one (`quiet` at tt).
 
 ## Control timing
 
@@ -144,13 +197,22 @@ the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a
 The kit has no Liberty at 1.62 V, 1.98 V or 125 C, and the block times worse cold than at 100 C
 at both corners.
 
-| figure | value |
-|---|---|
-| routing violations | 0 |
-| worst setup slack | 47.86 ns |
-| worst hold slack | 0.287 ns |
-| cells after synthesis | 246 |
-| cells after the flow | 317 (53 repair and port buffers and 16 clock buffers added) |
+Each corner is timed in its own OpenROAD session, on wires extracted with the kit's maximum RC
+rules at slow and its minimum RC rules at fast. CMP_CLK is a generated clock on its port, rising
+at the falling edge of CLK. The decision at CMP is timed from the CMP_CLK edge at the port and
+must reach the control within 59.71 ns, the comparator's 9.71 ns decision time at 0.1 LSB
+overdrive at ss_cold and 50 ns for its SR latch and wiring. CODE[9:0] must reach the DAC 350 ns
+before CMP_CLK rises, which leaves the DAC its settling time. QUIET is timed like FULL, and OVR
+and NARROW like WIN.
+
+| figure | value | path |
+|---|---|---|
+| routing violations | 0 | |
+| worst setup slack | 47.92 ns (slow) | falling-edge track register to TRK |
+| worst hold slack | 0.285 ns (fast) | CMP_OUT register holding its value through its load multiplexer |
+| unconstrained endpoints | 0 | |
+| cells after synthesis | 298 | |
+| cells after the flow | 378 | |
 
 ## DAC-force test mode
 
@@ -197,10 +259,17 @@ frame that forced code 128 first on an input at the flip of 768 moved that flip 
 (Control views and reference runs, Far forced code at ff_hot, co-simulated control on the
 extracted array).
 
+The `dacforce` bench finds each carry's flip as a DAC threshold, the input at which
+V(TOPN) - V(TOPP) crosses zero, interpolated between two inputs 2 LSB either side of the ideal
+flip. A second part of the bench converts inputs 0.25 LSB below and above each DAC threshold,
+common offset included, and CMP_OUT on the carry code must read 0 in every carry cycle below it
+and 1 in every one above it.
+
 | test limit | value |
 |---|---|
 | flip error at each of the four carries, common offset removed | at most 1 LSB (the specification's limit) |
 | CMP_OUT decisions other than the expected one | none |
+| carries whose CMP_OUT does not change between 0.25 LSB below and above the DAC threshold | none |
 | forced codes of a frame | within 450 codes of the sampled input |
 
 ## Behavioural model
@@ -224,7 +293,20 @@ The noise draws use fixed seeds, so a run repeats exactly. The model stops with 
 its parameter file is missing or unparsable, when a parameter is missing or repeated, and when a
 value lies outside its physical range (a negative noise, weight or time, or an attenuation
 outside 0 to 1). The `model_dc` bench runs the `dc` bench's inputs through the transistors and
-through the model at the same corner and compares the codes.
+through the model at the same corner and compares the codes. It also compares the model with
+the transistors at each of its 84 trials. V(TOPN) - V(TOPP) of the transistors, read 2 ns ahead
+of each rising edge of the comparator clock, is set against the model's top-plate difference at
+that trial. The rms of the model's comparator input (offset left out) less the transistors'
+value, over the .noise estimate, reads 1.26 to 1.33, and 2.23 to 2.24 with the model's comparator
+noise doubled. The model's settling residue less the transistors', fitted over the trials that
+follow a DAC step, reads at most 0.02 LSB on a 256 LSB step, and 0.23 to 0.26 LSB with ten times
+the residue.
+
+The model also carries the specification's sine with QUIET high, which goes narrow in 305 to 307
+of its 4,096 windowed conversions, near the peaks, none with OVR, and its SNDR moves by at most
+0.04 dB. A -20 dBFS sine at 49.98 Hz goes narrow in every windowed conversion, and takes 7
+comparator decisions a conversion with QUIET high against 8 with QUIET low, at the same SNDR
+within 0.02 dB (41.4 dB at tt).
 
 ## Typical performance
 

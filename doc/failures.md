@@ -195,5 +195,72 @@ runs of the schematic at tt unless a line says otherwise.
   that the latch can settle on the wrong side of a 0.5 LSB input. With ngspice's own truncation
   tolerance, or reltol 1e-4, every decision of the same run was right and every code exact
   (Review runs, Comparator decisions at ff_hot).
-- Fix: none in CI, where the tighter setting costs about 40 % more CPU in every co-simulated run.
-  The ff_hot figures of those benches carry the error, and the README and the datasheet say so.
+- Fix: the co-simulated decks no longer set `xtrtol`. `dc`, `conv` and `dacforce` print
+  unresolved_decisions, the evaluations whose latch nodes are less than VDDA/2 apart 10 ns before
+  the comparator clock falls, and a project row holds each at 0. The `dc` deck with `set
+  xtrtol=7` at ff_hot counted 5 of 84 and read 6 of 10 codes one off; without it none and every
+  code exact. The runs cost 1.5 to 1.8 times the CPU.
+
+## Co-simulated control: OVR and NARROW missing from the output bridge
+
+- Seen: the first `quiet` run at tt read OVR high after every windowed conversion, and NARROW
+  never high, although the 6-bit and narrow codes were right and the RTL and the gate netlist
+  gave the expected flags in Icarus.
+- Cause: OVR and NARROW were added to the d_cosim instance and to the analog side of the output
+  `dac_bridge`, but not to its digital input list. The bridge then paired its inputs and outputs
+  by position from the top, so WIN drove the OVR pin and the later outputs shifted by two. DOUT
+  and EOC sit ahead of the new outputs and were unaffected, which is why the `dc` run at tt still
+  read every code.
+- Fix: the bridge's input list carries `ovr_d narrow_d` in the same place as its output list. The
+  `quiet` bench checks OVR against the ideal on every result, so a flag on the wrong pin fails it.
+
+## Control: over its cell budget with the quiet logic
+
+- Seen: with QUIET, OVR and NARROW the control synthesised to 334 cells, against a budget of
+  under 300 (Ashkip architecture, Blocks and budgets).
+- Cause: the first description of the quiet rule took the difference of the two results with a
+  10-bit subtractor on the finishing code (about 53 cells), kept two bases with their own clamps
+  (about 18) and a 2-bit result count.
+- Fix: the distance of a full conversion's result from DOUT is followed bit by bit as the bits
+  are decided, in a 3-bit register saturated at plus or minus 3. The two bases share one
+  subtractor, the result count became one flag (it was only ever compared with zero), the forced
+  code goes through the window adder with an empty window, and OVR is written as one all-equal
+  test over the window bits. The control now synthesises to 298 cells. The logic bench gave the
+  same figures before and after (0 failures in 6,094 conversions compared).
+
+## Top plates beyond the rails after a full-scale step
+
+- Seen: a step from code 1000 to 20, or back, 600 ns before a windowed frame samples, puts one top
+  plate 0.58 to 0.63 V below VSS and the other up to 2.08 V, for the 8.0 us from cycle 2 to the end
+  of the frame, at ss_cold and at ff_hot (Control views and reference runs, Full-scale step into a
+  windowed frame). The windowed result saturates at its edge with OVR and the next full code is
+  exact, but the drain junctions of `top_reset` are forward-biased past the +0.3 V for which the
+  kit's 1.8 V models are valid, its off plate-to-plate switch holds 2.7 V, and its off switches to
+  VCM hold up to 2.25 V from gate to drain.
+- Cause: a windowed frame drives the DAC to the window of the previous code before any decision.
+  The plates move by a (Vin - Vdac)/2 each, so a trial code more than about 730 LSB from the input
+  takes a plate past a rail. A full conversion's trials stay within 512 LSB of any input.
+- Fix: none built. Three mitigations were weighed and none fits the design. A range check before
+  the window costs one or two comparator decisions in every frame whose window lies within
+  about 290 codes of either end, which takes the sine record's energy ratio past its 0.70 bound.
+  Holding the DAC at mid-scale through the skipped cycles shortens the time beyond the rails from
+  8.0 us to 4.8 us (6-bit) and 3.2 us (narrow) but leaves the peak, and adds a DAC transition and
+  its reference charge to every windowed frame. Thick-oxide reset switches remove the gate and
+  drain stress, but pass VCM with under 0.9 V of gate drive at ss_cold, and they do not remove
+  the forward-biased junctions. The datasheet states the condition (a step of more than about
+  730 LSB between consecutive samples with the window on), and a system that can apply such steps
+  holds FULL high.
+
+## Model testbench: `$isunknown` on a concatenation
+
+- Seen: with OVR and NARROW in its results, tb_model stopped at its first result with an unknown
+  result, although DOUT, WIN, OVR and NARROW were all known.
+- Cause: Icarus 13 returned 1 from `$isunknown` on a concatenation of known wires, which a
+  three-line test showed.
+- Fix: each output is tested on its own.
+
+## model_dc: a comparator clock pulse at power-up
+
+- Seen: the first trial comparison stopped with a trial at 17 ns, before the first sample.
+- Cause: the comparator's clock gate passes one pulse before reset is released.
+- Fix: edges before the first sampling instant are dropped from the transistor side only.

@@ -129,8 +129,8 @@ evaluations the stepped top-plate difference swung by up to 0.7 LSB within a few
 while the latch regenerated, and the latch settled on the wrong side. With any of the tighter
 settings every decision was right and the codes were 5, 5, 301, 301, 722, 722, 1018, 1018, 150
 and 860, each exact. These errors are therefore the simulator's, not the comparator's. The CI
-benches keep `xtrtol=7`, because every tighter setting costs about 40 % more CPU in each
-co-simulated run, and their ff_hot figures carry the error.
+benches kept `xtrtol=7` at the time of these runs. They have since dropped it and count
+unresolved decisions in every run (Design review, R16).
 
 The same records show one error of the circuit. Before each evaluation the top-plate difference,
 divided by the attenuation, lies within 0.02 LSB of its ideal value in every windowed conversion.

@@ -188,6 +188,39 @@ for every cycle listed. The 1 LSB at ff_hot is code 100 read as 99 with no step 
 so it is not caused by the step. The twelve runs of one corner and direction took 1,148 to
 1,557 s of CPU.
 
+## Full-scale step into a windowed frame
+
+The bench `step_window` of `make step-sweep` holds the input at a mid-code, converts frames 0 to 2
+(full, windowed, full) and steps the input across the full scale 600 ns before windowed frame 3
+samples, with a 2 ns edge. Frame 3 still holds the window of the old code, so its DAC sits about
+940 LSB from the new input for the whole frame, and full frame 4 converts the new input. It runs
+at ss_cold and ff_hot with the co-simulated control, the schematic leaves and the extracted array,
+and with the solver setting of the quiet bench (no `xtrtol`). ashkip_meas.step_window reads the
+codes and the top plates from the sample of frame 3 to the sample of frame 4.
+
+| corner | step | windowed code (window edge) | next full code (ideal) | TOPP, V | TOPP above VDD / below VSS, us | TOPN, V | TOPN above VDD / below VSS, us |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 1000 to 20 | 960 (960) | 20 (20) | 0.68 to 2.08 | 8.01 / 0.00 | -0.62 to 0.91 | 0.00 / 8.01 |
+| ss_cold | 20 to 1000 | 63 (63) | 1000 (1000) | -0.63 to 0.91 | 0.00 / 8.01 | 0.68 to 2.07 | 8.01 / 0.00 |
+| ff_hot | 1000 to 20 | 960 (960) | 20 (20) | 0.71 to 2.04 | 0.02 / 0.00 | -0.57 to 0.85 | 0.00 / 8.01 |
+| ff_hot | 20 to 1000 | 63 (63) | 1000 (1000) | -0.58 to 0.85 | 0.00 / 8.01 | 0.71 to 2.02 | 0.02 / 0.00 |
+
+The windowed result saturates at its window's edge and the next full code is exact in all four
+runs. The top plates leave the rails from cycle 2 to the end of the frame, 8.0 us. The low plate
+reaches 0.58 to 0.63 V below VSS, which forward-biases the drain junctions of the top-plate reset
+switches beyond the +0.3 V body bias for which the kit's 1.8 V device models are valid. At ss_cold
+the high plate reaches 2.08 V against a 1.62 V supply, so the off plate-to-plate switch of
+`top_reset` holds 2.7 V from drain to source and the off switches to VCM up to 2.25 V from gate to
+drain, beyond the 1.95 V of the kit's 1.8 V devices. At ff_hot the high plate is pulled back to
+VDD within 20 ns by the PMOS junctions, which conduct at 125 C. The comparator's input pair stays
+within its ratings, because its sources follow the high gate while the comparator is reset.
+
+No mitigation is built, and the limits are passed for as long as the condition below holds (Design
+failures, Top plates beyond the rails after a full-scale step). The plates leave the rails only
+when the input lies more than about 730 LSB from a trial code of the windowed frame. This needs a
+step of at least that size between two consecutive samples, with the window on. The datasheet
+states the condition.
+
 ## Far forced code at ff_hot
 
 The bench `r5` forces the dacforce bench's eight frames and then the two frames of code 768
@@ -222,5 +255,8 @@ codes of the sampled input. The run took 381 s of CPU for 10.2 frames.
 - The step sweep was first started before the array was drawn. Its runs after the gate netlist
   was rebuilt stopped at scripts/check_cosim.sh because the Icarus image was older than the
   netlist, and the whole sweep was repeated after `make ctrl`.
+- The full-scale steps into a windowed frame ran at ss_cold and ff_hot only, as one
+  `signoff sim` run each, 278 to 294 s of wall time a run with other runs sharing the machine
+  (CPU time was not measured).
 - Not run: the step sweep at tt on the current version, the dacforce stimulus in the
   transistor view at ss_cold on the current version, and settings B, D and E at ss_cold.
