@@ -41,9 +41,8 @@ set num_threads=1
 shell bash $ROOT/scripts/check_cosim.sh
 
 * KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
-* xtrtol 3 in place of the 1 that ngspice sets for XSPICE devices saves a quarter of the CPU. With
-* xtrtol 7 some decisions at 0.5 LSB never resolved at ff_hot, both latch nodes held near VDDA/2.
-set xtrtol=3
+* ngspice's own truncation tolerance for XSPICE devices (trtol 1) is kept. With xtrtol 7 some
+* decisions at 0.5 LSB never resolved at ff_hot, and with xtrtol 3 some resolved the wrong way.
 option klu
 option reltol=1e-3
 option method=gear

@@ -35,8 +35,8 @@ vcode9 code_in9 0 0
 set num_threads=1
 shell bash $ROOT/scripts/check_cosim.sh
 
-* KLU, Gear, reltol 1e-3 and a 10 ns step ceiling, xtrtol 3 as in the dc bench
-set xtrtol=3
+* KLU, Gear, reltol 1e-3 and a 10 ns step ceiling, with ngspice's own truncation tolerance for
+* XSPICE devices, as in the dc bench
 option klu
 option reltol=1e-3
 option method=gear
