@@ -42,7 +42,7 @@ shell bash $ROOT/scripts/check_cosim.sh
 
 * KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
 * ngspice's own truncation tolerance for XSPICE devices (trtol 1) is kept. With xtrtol 7 some
-* decisions at 0.5 LSB never resolved at ff_hot, and with xtrtol 3 some resolved the wrong way.
+* decisions at 0.5 LSB never resolved at ff_hot, and xtrtol 3 still misjudged some there.
 option klu
 option reltol=1e-3
 option method=gear
