@@ -27,44 +27,105 @@ The figures below come from `signoff run signoff/ashkip.toml`, run by `.ci/run` 
 of this revision, which ends in SIGNOFF PASS. The capacitor array `cdac_half` is drawn and its
 extracted netlist is simulated. Every other block is the schematic: xschem leaf cells,
 hand-written SPICE above them and estimated wire loads for the routes outside the array. The
-whole-converter benches `conv`, `dc`, `dacforce` and `model_dc` run the control co-simulated,
-and `power` runs it as kit transistors (see Control views below). The rows marked model come from
-the real-number model, whose parameters the `model` bench takes from transistor runs of the
-blocks at the same corner, the extracted array included.
+whole-converter benches `conv`, `dc`, `dacforce`, `quiet` and `model_dc` run the control
+co-simulated, and `power` runs it as kit transistors (see Control views below). The rows marked
+model come from the real-number model, whose parameters the `model` bench takes from transistor
+runs of the blocks at the same corner, the extracted array included.
+
+The specification's rows:
 
 | row | figure | limit | tt | ss_cold | ff_hot | from | bench |
 |---|---|---|---|---|---|---|---|
-| sndr | SNDR, -0.5 dBFS sine at 1028.3 Hz, 8192 conversions with reduced switching | at least 56 dB | 61.10 dB | 61.26 dB | 60.82 dB | model | `model` |
-| sfdr (stretch) | SFDR of the same record | at least 70 dB | 84.55 dB | 83.53 dB | 84.95 dB | model | `model` |
-| enob_hot (stretch) | ENOB of the same record at 125 C | at least 9.3 bit | 9.828 bit | 9.833 bit | 9.811 bit | model | `model` |
+| sndr | SNDR, -0.5 dBFS sine at 1028.3 Hz, 8192 conversions with reduced switching | at least 56 dB | 61.07 dB | 61.26 dB | 60.77 dB | model | `model` |
+| sfdr (stretch) | SFDR of the same record | at least 70 dB | 84.22 dB | 83.43 dB | 85.41 dB | model | `model` |
+| enob_hot (stretch) | ENOB of the same record at 125 C | at least 9.3 bit | 9.817 bit | 9.823 bit | 9.802 bit | model | `model` |
 | conversion, conversion_tt | worst code error, sine near the window limit, a step beyond the window and back | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | transistors | `conv` |
-| dc_codes | worst code error, codes 5, 301, 722 and 1018, full and windowed, and FULL high | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | transistors | `dc` |
-| dac_force | worst flip-point error at the major carries, common offset removed | at most 1 LSB | 0.056 LSB | 0.061 LSB | 0.053 LSB | transistors | `dacforce` |
+| dc_codes | worst code error, codes 5, 301, 722 and 1018, full and windowed, and FULL high | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | transistors | `dc` |
+| dac_force | worst flip error at the major carries from the DAC thresholds, common offset removed | at most 1 LSB | 0.056 LSB | 0.061 LSB | 0.053 LSB | transistors | `dacforce` |
 | dnl_carries | worst DNL at the four major carries, 20 fixed-seed mismatch samples | at most 0.8 LSB | 0.119 LSB | | | transistors | `dnl` |
-| comp_noise | comparator input-referred noise, .noise estimate | at most 0.8 mV rms | 0.254 mV | 0.188 mV | 0.343 mV | transistors | `comp_noise` |
-| power | total power at 104 kS/s, reference charge included | at most 20 uW | 8.20 uW | | | transistors | `power` |
-| comp_energy | comparator energy of a windowed conversion over a full one | at most 0.70 | 0.568 | | | transistors | `power` |
-| model_match | worst code difference between the model and the transistors on the `dc` inputs | at most 1 LSB | 0 LSB | 0 LSB | 1 LSB | both | `model_dc` |
-| logic_bench, logic_compared | failed comparisons of the logic bench, and conversions compared | 0, at least 1000 | 0, 2723 | | | RTL and model | `logic` |
+| comp_noise | comparator input-referred noise, .noise estimate, loaded by the extracted array | at most 0.8 mV rms | 0.257 mV | 0.189 mV | 0.348 mV | transistors | `comp_noise` |
+| power | total power at 104 kS/s, reference charge included | at most 20 uW | 8.42 uW | | | transistors | `power` |
+| comp_energy | comparator energy of a windowed conversion over a full one, code 411 | at most 0.70 | 0.570 | | | transistors | `power` |
+| model_match | worst code difference between the model and the transistors on the `dc` inputs | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | both | `model_dc` |
+| logic_bench, logic_compared | failed comparisons of the logic bench, and conversions compared | 0, at least 1000 | 0, 6094 | | | RTL and model | `logic` |
 | logic_reset | outputs unknown after reset, gate netlist | 0 | 0 | | | gates | `logic` |
 | flow_routed | routing violations of the control | 0 | 0 | | | OpenROAD | `flow` |
-| flow_setup, flow_hold | worst slack after routing, slow and fast corners, 5 % derate | at least 0 ns | 47.86 ns, 0.287 ns | | | OpenROAD | `flow` |
+| flow_setup, flow_hold | worst slack after routing, slow and fast corners, 5 % derate | at least 0 ns | 47.92 ns, 0.285 ns | | | OpenROAD | `flow` |
 
-The rows at tt alone are stated at typical by the specification, and the mismatch samples of
-dnl_carries run at tt. The rows of the logic and the flow have no analog corner, so signoff
-prints them at tt. ENOB at 125 C is taken at each corner's process and supply. The `dacforce`
-bench saw no CMP_OUT decision other than the expected one in any of its three runs. The 1 LSB
-errors of `conv` at tt and ss_cold are inputs within 0.1 LSB of a code transition. At ff_hot,
-though, mid-code inputs of `dc` and `conv` read 1 LSB off in both modes and in both directions.
-These come from the benches' loose truncation tolerance for XSPICE devices (`set xtrtol=7`),
-which lets the comparator's regeneration be stepped coarsely. The same `dc` run at ff_hot with
-ngspice's own tolerance made every one of its 84 decisions right and read every code exactly
-(Review runs, Comparator decisions at ff_hot). CI keeps `xtrtol=7`, because the tighter setting
-costs about 40 % more CPU in every co-simulated run, so its ff_hot figures carry this error. The
-model has no such error, which is why model_match reads 1 LSB at ff_hot.
+The project's own rows, in signoff/ashkip.toml, which gate CI like the specification's:
 
-Of the 8.20 uW, the references take 5.78 uW, the control and switch drivers on VDDD 2.09 uW and
-the comparator on VDDA 0.33 uW. The reference share is over its budget of 5 uW (Ashkip
+| row | figure | limit | tt | ss_cold | ff_hot | from | bench |
+|---|---|---|---|---|---|---|---|
+| quiet_codes | worst code error with QUIET high: slow ramp with narrow frames, a step beyond the narrow window | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | transistors | `quiet` |
+| quiet_flags | results whose OVR differs from the ideal | 0 | 0 | 0 | 0 | transistors | `quiet` |
+| quiet_step | misses of the step: window edge, OVR, next full code exact | 0 | 0 | 0 | 0 | transistors | `quiet` |
+| quiet_energy | comparator energy of a narrow conversion over a full one, from VDDA | at most 0.45 | 0.405 | | | transistors | `quiet` |
+| comp_energy_sine | comparator energy of a windowed conversion over a full one, mean over the `conv` sine | at most 0.70 | 0.579 | | | transistors | `conv` |
+| dc_unresolved, conv_unresolved, dacforce_unresolved | comparator decisions with the latch nodes less than VDDA/2 apart 10 ns before the evaluation ends | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | transistors | `dc`, `conv`, `dacforce` |
+| dacforce_decided | carries whose CMP_OUT does not change between inputs 0.25 LSB either side of the DAC threshold | 0 | 0 | 0 | 0 | transistors | `dacforce` |
+| quiet_narrow_frames | narrow conversions of the specification's sine with QUIET high, of 4,096 windowed | at least 100 | 305 | 305 | 307 | model | `model` |
+| quiet_narrow_ovr | narrow conversions of that record with OVR | 0 | 0 | 0 | 0 | model | `model` |
+| quiet_sndr_change_db | SNDR of that record against QUIET low, magnitude | at most 0.2 dB | 0.037 dB | 0.023 dB | 0.004 dB | model | `model` |
+| model_trial_noise | rms of the model's top-plate difference less the transistors' at each trial, over the comparator noise | at most 1.6 | 1.259 | 1.275 | 1.326 | both | `model_dc` |
+| model_trial_settling | the model's settling residue less the transistors', on a 256 LSB step | at most 0.1 LSB | 0.014 LSB | 0.0001 LSB | 0.017 LSB | both | `model_dc` |
+| flow_unconstrained | timing endpoints of the routed control left unconstrained | 0 | 0 | | | OpenROAD | `flow` |
+
+The rows at tt alone are stated at typical by the specification, or are taken beside such a row,
+and the mismatch samples of dnl_carries run at tt. The rows of the logic and the flow have no
+analog corner, so signoff prints them at tt. The enob_hot row runs the model a second time at
+each corner with the temperature moved to 125 C and the corner's process and supply kept, so at
+ff_hot, which is at 125 C already, the second run repeats the first. The `dacforce` bench takes
+each carry's flip as a DAC threshold, the zero crossing of V(TOPN) - V(TOPP) interpolated between
+two inputs 2 LSB either side of the ideal flip, and a second part of the bench converts inputs
+0.25 LSB either side of each threshold and requires CMP_OUT on the carry code to change. It saw
+no CMP_OUT decision other than the expected one in any run.
+
+The co-simulated benches run with ngspice's own truncation tolerance for XSPICE devices. With
+`set xtrtol=7`, used before, a StrongARM decision at 0.5 LSB could stay unresolved through the
+whole evaluation at ff_hot, and mid-code inputs then read one code off (Design review, R16).
+`dc`, `conv` and `dacforce` print unresolved_decisions, the evaluations whose latch nodes (LATP
+and LATN of the comparator) are less than VDDA/2 apart 10 ns before the comparator clock falls.
+A resolved latch holds one node at each rail, and a frozen one holds both near VDDA/2. The same
+`dc` deck with `set xtrtol=7` at ff_hot counted 5 unresolved decisions of 84 and read 6 of its
+10 codes one off, and `set xtrtol=3` left one decision of `conv` unresolved and two carries of
+`dacforce` undecided at ff_hot (Design failures). The 1 LSB errors of `conv` are inputs just
+above a code transition, by 0.10 and 0.04 LSB, and at ss_cold also a windowed input 0.20 LSB
+above the transition to 423.
+
+The `quiet` bench raises QUIET from reset and converts a ramp of 1 LSB a frame, each sample
+mid-code, so the frames run full, 6-bit, full, narrow, full, narrow and full. A +24 LSB step
+lands before the second narrow frame samples, which must read the window's upper edge with OVR,
+and the full frame after it must read the step exactly. The narrow frames evaluate the
+comparator 4 times against 10, and take 0.405 of a full frame's VDDA energy at tt. The sine
+record of `conv` gives a windowed-over-full ratio of 0.579. At code 411 (`power`) the full
+frame's decisions change the SR latch five times and the windowed frame's once, which is why
+comp_energy reads 0.570 there, below the 0.6 that gating alone gives. A fit over the frames of
+`conv` gives about 0.36 pJ an evaluation and 0.056 pJ a change of the SR latch. On the sine the
+windowed codes lie near the top of their windows and change the latch once or twice, against
+4.3 times in the full frames.
+
+The model's SNDR depends mainly on the comparator noise. With the ss_cold parameters the 8,192
+conversion sine reads 61.26 dB, 61.48 dB with the comparator noise removed, 60.64 dB with it
+doubled and 58.86 dB with it four times larger. The sampled kT/C noise hardly counts (61.09 dB at
+ten times), the settling residue shows only at a hundred times (60.31 dB) and the tracking time
+constant not at five times (61.24 dB). A 2 LSB comparator offset, a tenfold attenuation loss and
+a decision time up to 388 ns each move the figure by 0.07 dB or less, and a decision time beyond
+the 400 ns evaluation half stops the conversion. Weight errors from the extracted array matter
+only at a hundred times their size (56.46 dB, SFDR 65.8 dB). These are one-off runs of the
+model's sine record with one parameter scaled at a time, outside CI.
+
+A full-scale input step just before a windowed frame samples drives the top plates past the
+rails for the rest of that frame, 0.58 to 0.63 V below VSS and up to 2.08 V at ss_cold
+(`make step-sweep`, Control views and reference runs, Full-scale step into a windowed frame).
+The windowed result saturates with OVR and the next full code is exact, but the switches of
+`top_reset` then exceed the ratings of the kit's 1.8 V devices. No mitigation is built, and the
+datasheet states the condition: a step of more than about 730 LSB between consecutive samples
+with the window on.
+
+Of the 8.42 uW, the references take 5.78 uW, the control and switch drivers on VDDD 2.31 uW and
+the comparator on VDDA 0.33 uW. VDDD rose from 2.09 uW with the quiet logic, 52 more cells whose
+distance register and history are clocked in every frame, although QUIET is low in the `power`
+bench. The reference share is over its budget of 5 uW (Ashkip
 architecture, Blocks and budgets), because the drawn array's bottom wiring carries more
 capacitance to VSS than was estimated (Capacitor array layout, Extracted capacitance).
 
@@ -74,18 +135,30 @@ in Magic and in the kit's KLayout deck, LVS matched, and each bit's extracted ca
 
 | planted fault | slip | caught by |
 |---|---|---|
-| `comparator_pair_narrow` | comparator input pair drawn at a tenth of its width | comp_noise, 1.03 mV at ff_hot |
-| `dac_switch_pmos_long` | VREFP switch of `dac_switch` drawn 15 um long instead of 0.15 um | sndr, 20.1 dB at ss_cold (model) |
-| `cmp_out_late` | CMP_OUT registered one cycle late | logic_bench |
+| `comparator_pair_narrow` | comparator input pair drawn at a tenth of its width | comp_noise, 1.04 mV at ff_hot |
+| `dac_switch_pmos_long` | VREFP switch of `dac_switch` drawn 15 um long instead of 0.15 um | sndr, 20.15 dB at ss_cold (model) |
+| `cmp_out_late` | CMP_OUT registered one cycle late | logic_bench, 24,006 failed comparisons |
 | `cdac_row_strap_missing` | a top-plate strap of the array left off | LVS of `cdac_half` |
 
 The comparator bench `comp_tran` gives a decision time at 0.1 LSB overdrive of 7.55 ns at tt,
 9.71 ns at ss_cold and 6.06 ns at ff_hot, with no wrong decision. It is not a row of its own,
-and the `model` bench runs it for the model's decision time. The control synthesises to 246
-kit cells, and the flow adds 53 repair and port buffers and 16 clock buffers, 317 cells in all.
+and the `model` bench runs it for the model's decision time, loaded like `comp_noise` by two
+extracted arrays.
+
+The control synthesises to 298 kit cells, within its budget of 300, and the flow brings it to
+378. Each flow corner is timed in its own OpenROAD session, on wires extracted with the kit's
+maximum RC rules at slow and its minimum RC rules at fast. cmp_clk is a generated clock on its
+port, the comparator decision is timed from it with 59.71 ns (9.71 ns of decision time at ss_cold
+and 50 ns for the SR latch and wiring), and the code outputs must reach the DAC 350 ns before
+cmp_clk rises. The worst setup slack, 47.92 ns at slow, is the path from the falling-edge track
+register to TRK. The worst hold slack, 0.285 ns at fast, is the CMP_OUT register holding its value
+through its own load multiplexer. No timing endpoint is left unconstrained. The output delay on
+cmp_clk is recorded but not timed, because OpenSTA forms no data path to a clock's own port.
+
 The datasheet (doc/datasheet.md) gives every figure with its conditions.
 
-Every row of the specification is met, and signoff/pending is empty.
+Every row of the specification and every project row is met, and signoff/pending is empty. The
+CI wall time of 40 minutes 45 seconds is over the aim of 30 minutes (see Run time).
 
 ## Further records
 
@@ -169,44 +242,44 @@ that the tools are there and runs `make test`.
 
 ## Run time
 
-`.ci/run` took 1,205 s (20 minutes 5 seconds) of wall time on a clean clone with an empty HOME
-on 8 cores, with nothing else running on the machine. The first 99 s build the netlists, the
-control and the array and run pytest. The two sign-off configurations then run side by side, and
-`signoff run signoff/ashkip.toml` sets the time: its spec check took 1,030 s and its planted
-faults 79 s. It queues the runs in the order of the locked rows, so `power`, the longest run,
-waits behind `dc`, the 20 `dnl` samples and `comp_noise`. It started 238 s into the sign-off,
-ran 791 s and ended last. The times below are wall times of that run, taken from the files of
-each run folder; CPU time was not measured in it.
+`.ci/run` took 2,445 s (40 minutes 45 seconds) of wall time on a clean clone with an empty HOME on
+8 cores, with nothing else running on the machine. This is over the aim of 30 minutes. The first
+2 minutes build the netlists, the control and the array and run pytest on 8 workers. The two
+sign-off configurations then run side by side, and `signoff run signoff/ashkip.toml` sets the
+time: its spec check took 2,182 s and its planted faults 137 s. The times below are wall times of
+that run, taken from the files of each run folder, with all 8 cores busy for most of it. CPU time
+was not measured in it.
 
-| bench | runs | frames a run | wall time a run | per frame |
+| bench | runs | frames a run | wall time a run | started |
 |---|---|---|---|---|
-| `power` (transistor view) | 1 | 2 | 791 s | 396 s |
-| `conv` (co-simulated) | 3 | 13 | 377 to 397 s | 29 to 31 s |
-| `dc` (co-simulated) | 3 | 10 | 305 to 333 s | 31 to 33 s |
-| `dacforce` (co-simulated) | 3 | 9 | 278 to 311 s | 31 to 35 s |
-| `model_dc` (co-simulated, then the model) | 3 | 10 | 351 to 365 s | |
-| `model` (block runs, then the model) | 6 | | 77 to 84 s | |
-| `dnl` (core alone, mismatch) | 20 | 2 | 47 to 69 s | |
-| `flow` (OpenROAD, 2 threads) | 1 | | 130 s | |
-| `comp_noise` | 3 | | 11 to 12 s | |
-| `logic` (Icarus) | 1 | | 7 s | |
+| `power` (transistor view) | 1 | 2 | 1,098 s | 248 s |
+| `conv` (co-simulated) | 3 | 13 | 1,064 to 1,103 s | 654 to 763 s |
+| `dacforce` (co-simulated, two parts) | 3 | 9, then 2 x 4 at once | 1,146 to 1,181 s | 252 to 277 s |
+| `model_dc` (co-simulated, then the model) | 3 | 10 | 784 to 992 s | 767 to 1,397 s |
+| `dc` (co-simulated) | 3 | 10 | 640 to 654 s | 0 s |
+| `quiet` (co-simulated) | 3 | 7 | 438 to 484 s | 1,463 to 1,718 s |
+| `model` (block runs, then the model) | 6 | | 123 to 140 s | 0 to 644 s |
+| `dnl` (core alone, mismatch) | 20 | 2 | 47 to 66 s | 0 to 230 s |
+| `flow` (OpenROAD, 2 threads) | 1 | | 151 s | 1,447 s |
+| `comp_noise` | 3 | | 17 to 18 s | 231 to 246 s |
+| `logic` (Icarus) | 1 | | 18 s | 1,445 s |
 
-An earlier clean-clone run of `.ci/run`, on a version with the same circuits, decks and limits,
-took 35 minutes 25 seconds while two other ngspice runs shared the machine with a load of about
-10; there `power` ran 1,325 s and started 569 s in. So the margin under 30 minutes depends on the machine being free. A later clean-clone run, from
-a `mktemp -d` folder whose path holds capitals (Design failures, "model_dc: the Icarus image not
-found in a clone path with capitals"), took 1,255 s with the same figures.
+The run is bound by CPU, not by its longest run: the benches add up to about 16,000 s of run time
+on 8 cores. The previous version took 1,205 s. Most of the growth comes from the co-simulated
+benches, which now keep ngspice's own truncation tolerance for XSPICE devices, because
+`set xtrtol=7` left comparator decisions unresolved at ff_hot (Design review, R16). One `dc` run
+at ff_hot took 688 s of CPU with ngspice's own tolerance against 320 s with `xtrtol=7` (one-off
+runs through `signoff sim`, not under the same load). `set xtrtol=3` saved a quarter of that CPU, but the CI run
+with it failed conv_unresolved and dacforce_decided at ff_hot (Design failures, Co-simulated
+decks: xtrtol 3 misjudged decisions at ff_hot). The rest comes from the second part of
+`dacforce` (8 more frames at each corner), the `quiet` bench (7 frames at each corner), the
+trial comparison of `model_dc` and the longer model records. The `quiet` bench was timed on one
+run at tt before its frame count was fixed: 351 s of CPU for 7 frames, 50 s a frame.
 
-On a quieter machine, with about four runs sharing it, one co-simulated frame at tt took 29 s of
-CPU in `dc` (10 frames in 288 s) and 32 s in `conv`, against about 380 s in the transistor view
-(`power`, 13.2 minutes of CPU for its two frames). These were timed, with an earlier setting of
-the view's output delay, before the frame counts were fixed. The transistor view takes about
-28 s from the start of ngspice to the first clock edge, measured on a 0.41 us run of the `power`
-deck through `signoff sim`.
+A clean-clone run of the same version with `set xtrtol=3` in the co-simulated decks took 2,039 s
+and failed the two rows named above.
 
-The co-simulated decks run with `set xtrtol=7`, which keeps the truncation tolerance that ngspice
-otherwise lowers to 1 for XSPICE devices. At tt, before the array was drawn, the same decks gave the
-same figures with it and without it (dc 0 LSB, conv 1 LSB at the same two inputs, dacforce
-0.042 LSB), in 17 minutes of CPU for the three with it against 31 minutes without it, the second
-on a busier machine. They do not need the charge tolerance of 1e-16 that the kit flip-flops need
-in the transistor view.
+In the transistor view of the control a frame takes about 400 s of CPU at tt, and the view takes
+about 28 s from the start of ngspice to the first clock edge, measured on a 0.41 us run of the
+`power` deck through `signoff sim`. The co-simulated decks do not need the charge tolerance of
+1e-16 that the kit flip-flops need in the transistor view.

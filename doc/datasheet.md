@@ -143,12 +143,12 @@ parameters the same run took from the blocks at that corner.
 |---|---|---|---|---|---|---|---|
 | resolution | | | 10 bit | | | | |
 | conversion rate | 12 CLK cycles a conversion | | 104 kS/s | | | | |
-| SNDR | -0.5 dBFS, 1028.3 Hz, reduced switching | 60.82 dB (ff_hot) | 61.10 dB | 61.26 dB (ss_cold) | at least 56 dB at ss_cold | model | `model` |
-| SFDR | same record | 83.53 dB (ss_cold) | 84.55 dB | 84.95 dB (ff_hot) | at least 70 dB (stretch) | model | `model` |
-| ENOB | same record | 9.811 bit (ff_hot) | 9.857 bit | 9.883 bit (ss_cold) | | model | `model` |
-| ENOB at 125 C | same record, each corner's process and supply | 9.811 bit (ff_hot) | 9.828 bit | 9.833 bit (ss_cold) | at least 9.3 bit (stretch) | model | `model` |
+| SNDR | -0.5 dBFS, 1028.3 Hz, reduced switching | 60.77 dB (ff_hot) | 61.07 dB | 61.26 dB (ss_cold) | at least 56 dB at ss_cold | model | `model` |
+| SFDR | same record | 83.43 dB (ss_cold) | 84.22 dB | 85.41 dB (ff_hot) | at least 70 dB (stretch) | model | `model` |
+| ENOB | same record | 9.802 bit (ff_hot) | 9.852 bit | 9.884 bit (ss_cold) | | model | `model` |
+| ENOB at 125 C | same record, each corner's process and supply | 9.802 bit (ff_hot) | 9.817 bit | 9.823 bit (ss_cold) | at least 9.3 bit (stretch) | model | `model` |
 | DNL, code histogram | ramp, 16 conversions a code, every code | | 0.25 LSB | 0.31 LSB (ff_hot) | | model | `model` |
-| INL, code histogram | same ramp, end points | | 0.23 LSB | 0.31 LSB (ff_hot) | | model | `model` |
+| INL, code histogram | same ramp, end points | | 0.19 LSB | 0.25 LSB (ff_hot) | | model | `model` |
 | missing codes | same ramp | | 0 | 0 | | model | `model` |
 | DC code error | codes 5, 301, 722 and 1018, full and windowed | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | transistors | `dc` |
 | conversion code error | sine near the window limit, step beyond the window and back | 1 LSB | 1 LSB | 1 LSB | at most 2 LSB | transistors | `conv` |
@@ -156,10 +156,10 @@ parameters the same run took from the blocks at that corner.
 | unresolved comparator decisions | every evaluation of `dc`, `conv` and `dacforce` | 0 | 0 | 0 | 0 (project) | transistors | `dc`, `conv`, `dacforce` |
 | DNL at the major carries | 20 fixed-seed mismatch samples, untrimmed | | | 0.119 LSB (tt) | at most 0.8 LSB | transistors | `dnl` |
 | DAC-force flip error | carries 128, 256, 512, 768, common offset removed | 0.053 LSB (ff_hot) | 0.056 LSB | 0.061 LSB (ss_cold) | at most 1 LSB | transistors | `dacforce` |
-| comparator input-referred noise | .noise estimate at the evaluation operating point | 0.188 mV (ss_cold) | 0.254 mV | 0.343 mV (ff_hot) | at most 0.8 mV rms | transistors | `comp_noise` |
+| comparator input-referred noise | .noise estimate at the evaluation operating point, inputs loaded by the extracted arrays | 0.189 mV (ss_cold) | 0.257 mV | 0.348 mV (ff_hot) | at most 0.8 mV rms | transistors | `comp_noise` |
 | comparator decision time | 0.1 LSB overdrive | 6.06 ns (ff_hot) | 7.55 ns | 9.71 ns (ss_cold) | | transistors | `comp_tran` in `model` |
-| total power | 104 kS/s, reference charge included | | 8.20 uW | | at most 20 uW | transistors | `power` |
-| comparator energy ratio | windowed over full conversion, code 411 | | 0.568 | | at most 0.70 | transistors | `power` |
+| total power | 104 kS/s, reference charge included | | 8.42 uW | | at most 20 uW | transistors | `power` |
+| comparator energy ratio | windowed over full conversion, code 411 | | 0.570 | | at most 0.70 | transistors | `power` |
 | comparator energy ratio | windowed over full conversion, mean over the `conv` sine | | 0.579 | | at most 0.70 (project) | transistors | `conv` |
 | comparator energy ratio | narrow over full conversion | | 0.405 | | at most 0.45 (project) | transistors | `quiet` |
 | narrow conversions | specification's sine with QUIET high, of 4,096 windowed | 305 | 305 | 307 (ff_hot) | at least 100 (project) | model | `model` |
@@ -179,15 +179,18 @@ transistor view of the control (`power`).
 | supply | power | contents |
 |---|---|---|
 | VREFP, VREFN | 5.78 uW | charge of the array bottom plates and their wiring |
-| VDDD | 2.09 uW | control logic and switch drivers |
+| VDDD | 2.31 uW | control logic and switch drivers |
 | VDDA | 0.33 uW | comparator and its clock buffer |
-| total | 8.20 uW | |
+| total | 8.42 uW | |
 
-A windowed conversion takes 0.568 of a full conversion's comparator energy at code 411. Gating
+VDDD was 2.09 uW before the quiet logic was added. Its 52 cells are clocked in every frame even
+with QUIET low, as in this measurement.
+
+A windowed conversion takes 0.570 of a full conversion's comparator energy at code 411. Gating
 alone would give 0.6, because a windowed conversion evaluates the comparator 6 times against 10.
 Each evaluation costs about 0.36 pJ and each change of the SR latch's state about 0.056 pJ more
 (a fit over the frames of the `conv` run at tt). At code 411 the full frame changes the latch
-five times and the windowed frame once, hence 0.568. Over the `conv` sine the ratio is 0.579 at
+five times and the windowed frame once, hence about 0.57. Over the `conv` sine the ratio is 0.579 at
 tt. A narrow conversion evaluates 4 times and takes 0.405 of a full one (`quiet` at tt).
 
 ## Control timing

@@ -264,3 +264,15 @@ runs of the schematic at tt unless a line says otherwise.
 - Seen: the first trial comparison stopped with a trial at 17 ns, before the first sample.
 - Cause: the comparator's clock gate passes one pulse before reset is released.
 - Fix: edges before the first sampling instant are dropped from the transistor side only.
+
+## Co-simulated decks: xtrtol 3 misjudged decisions at ff_hot
+
+- Seen: with `set xtrtol=3` in `dc`, `conv`, `dacforce` and `quiet`, a one-off `dc` run at ff_hot
+  resolved all 84 decisions and read every code, in 504 s of CPU against 688 s with ngspice's own
+  tolerance (both runs side by side through `signoff sim`). The clean-clone CI run that followed
+  failed two project rows at ff_hot: conv_unresolved read 1 and dacforce_decided read 2, so at
+  0.25 LSB the comparator was stepped too coarsely to decide.
+- Cause: the truncation tolerance of the XSPICE devices also sets the time step through the
+  comparator's regeneration, and 3 is still too loose there at 125 C.
+- Fix: the decks keep ngspice's own tolerance, as the rows require. The cost is CI time (see the
+  README, Run time).
