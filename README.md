@@ -167,7 +167,7 @@ CI wall time of 40 minutes 45 seconds is over the aim of 30 minutes (see Run tim
 | doc/layout.md | placement, routing, sign-off and extracted capacitance of the drawn array |
 | doc/crossings.md | the blocks' shortest benches at the crossings of the operating range |
 | doc/review_runs.md | one-off runs for the design review: older MIM mismatch figure (R1), unbalanced comparator (R3) |
-| doc/views.md | the two views of the control compared cycle by cycle, the frame length under two solver settings, the input-step sweep and the far forced code |
+| doc/views.md | the two views of the control compared cycle by cycle, the frame length under two solver settings, the input-step sweep, the full-scale steps into a windowed frame and the far forced code |
 | doc/design_review.rst | the review table: failing case, severity, fix and covering run |
 | doc/failures.md | each design failure met, with its cause and fix |
 
