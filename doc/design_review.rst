@@ -36,10 +36,10 @@ leaves and the drawn core, which are not built yet.
      - A frame was timed at tt before the counts were fixed (see the README). The whole-converter
        benches run the co-simulated control (R11), the ``dnl`` bench runs on the core alone at
        two frames a sample, and long records go to the model.
-     - The CI wall time and each bench's run time in the README: 1,205 s (20 minutes 5 seconds)
-       on a clean clone with nothing else on the machine, and 35 minutes 25 seconds on an
-       earlier run with two other simulations sharing it. The longest run, ``power`` (791 s),
-       starts behind ``dc``, the ``dnl`` samples and ``comp_noise`` and ends last.
+     - The CI wall time and each bench's run time in the README. It was 1,205 s (20 minutes
+       5 seconds) on a clean clone before the co-simulated benches dropped ``xtrtol=7`` (R16)
+       and gained the checks of R19 and R20 and the ``quiet`` bench. It is now 2,445 s
+       (40 minutes 45 seconds), bound by CPU, over the aim of 30 minutes. Open.
    * - R3
      - A threshold bracketed at 2 LSB is lost to a 3 mV comparator offset in most 20-sample runs.
      - a bench can't measure
