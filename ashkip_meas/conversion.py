@@ -11,8 +11,11 @@ from .wrdata import MeasurementError, load, run_dir
 NAMES = ["vdiff", "trk", "eoc", "win"] + [f"dout{bit}" for bit in range(codes.BITS)]
 
 
-def conversions(time, vectors, vdd, period=stimulus.PERIOD):
-    """Each result as (EOC time, sampling instant, DOUT, WIN), in order."""
+def conversions(time, vectors, vdd, period=stimulus.PERIOD, flags=("win",)):
+    """Each result as (EOC time, sampling instant, DOUT, then each of flags), in order.
+
+    DOUT and the flags are read in the middle of the EOC pulse, where they are loaded together.
+    """
     level = 0.5 * vdd
     samples = codes.crossings(time, vectors["trk"], level, rising=False)
     codes.check_frames(samples, period)
@@ -28,8 +31,8 @@ def conversions(time, vectors, vdd, period=stimulus.PERIOD):
         if earlier.size == 0:
             raise MeasurementError(f"EOC at {start:.4e} s has no sampling instant before it")
         dout = codes.bus(time, vectors, "dout", middle, vdd)[0]
-        win = codes.logic(time, vectors["win"], middle, vdd)[0]
-        results.append((start, earlier[-1], int(dout), int(win)))
+        read = [int(codes.logic(time, vectors[name], middle, vdd)[0]) for name in flags]
+        results.append((start, earlier[-1], int(dout), *read))
     return results
 
 

@@ -4,13 +4,12 @@ import sys
 
 import numpy as np
 
-from . import codes, expected, stimulus
+from . import codes, comp_energy, conversion, expected, stimulus
 from .corner import parameter
-from .power import energy
 from .wrdata import MeasurementError, load, run_dir
 
 NAMES = ["vdiff", "trk", "eoc", "win", "ovr", "narrow"] + [f"dout{bit}" for bit in range(codes.BITS)]
-SUPPLY_NAMES = ["i_vdda", "trk"]
+SUPPLY_NAMES = ["q_vdda", "trk"]
 
 # (width, below) of each window, by mode letter
 WINDOWS = {"W": (64, 32), "N": (16, 8)}
@@ -43,24 +42,8 @@ def expected_result(vdiff, step, mode, previous):
 
 def results(time, vectors, vdd, period=stimulus.PERIOD):
     """Each result as (EOC time, sampling instant, DOUT, mode, OVR), in order."""
-    level = 0.5 * vdd
-    samples = codes.crossings(time, vectors["trk"], level, rising=False)
-    codes.check_frames(samples, period)
-    starts = codes.crossings(time, vectors["eoc"], level, rising=True)
-    ends = codes.crossings(time, vectors["eoc"], level, rising=False)
-    rows = []
-    for start in starts:
-        later = ends[ends > start]
-        if later.size == 0:
-            continue
-        earlier = samples[samples < start]
-        if earlier.size == 0:
-            raise MeasurementError(f"EOC at {start:.4e} s has no sampling instant before it")
-        middle = 0.5 * (start + later[0])
-        dout = int(codes.bus(time, vectors, "dout", middle, vdd)[0])
-        flags = [int(codes.logic(time, vectors[name], middle, vdd)[0]) for name in ("win", "ovr", "narrow")]
-        rows.append((start, earlier[-1], dout, mode_letter(flags[0], flags[2]), flags[1]))
-    return rows
+    return [(start, instant, dout, mode_letter(win, narrow), ovr) for start, instant, dout, win, ovr, narrow
+            in conversion.conversions(time, vectors, vdd, period, flags=("win", "ovr", "narrow"))]
 
 
 def judge(rows, time, vdiff, step):
@@ -92,34 +75,23 @@ def step_misses(judged, frame, step):
     return int(hit["dout"] != edge) + int(hit["ovr"] != 1) + int(after["error"] != 0)
 
 
-def frame_energies(time, current, trk, vdd, volts, period=stimulus.PERIOD):
-    """Energy of each whole frame on one supply."""
-    starts = codes.frame_starts(time, trk, vdd, period)
-    return np.array([energy(time, volts * current, starts[number], starts[number + 1])
-                     for number in range(starts.size - 1)])
-
-
 def energy_ratio(energies, judged, mode):
     """Mean energy of the frames of one windowed mode without OVR over that of the full frames.
 
     The first frame after reset is left out, because the comparator has not yet run and its
-    supply current starts from rest.
+    supply current starts from rest. Frames of the other windowed mode, and those with OVR, are
+    marked 2, which comp_energy.window_ratio counts as neither full nor windowed.
     """
     count = min(len(energies), len(judged))
-    full = [energies[n] for n in range(1, count) if judged[n]["mode"] == "F"]
-    windowed = [energies[n] for n in range(1, count) if judged[n]["mode"] == mode and not judged[n]["ovr"]]
-    if not full or not windowed:
-        raise MeasurementError(f"{len(full)} full and {len(windowed)} {mode} frames to compare")
-    mean_full = float(np.mean(full))
-    if mean_full <= 0:
-        raise MeasurementError(f"comparator energy of the full frames is {mean_full:.3e} J")
-    return float(np.mean(windowed)) / mean_full
+    marks = [0 if row["mode"] == "F" else 1 if row["mode"] == mode and not row["ovr"] else 2
+             for row in judged[:count]]
+    return comp_energy.window_ratio(energies[:count], marks, exclude=[0])[0]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="codes, flags and comparator energy with QUIET high")
     parser.add_argument("data", help="wrdata file of the logic signals, in the run folder")
-    parser.add_argument("--supply", required=True, help="wrdata file of the VDDA current and TRK")
+    parser.add_argument("--supply", required=True, help="wrdata file of the cumulative VDDA charge and TRK")
     parser.add_argument("--modes", required=True, help="F, W (6-bit) or N (narrow), one letter a result")
     parser.add_argument("--step-frame", type=int, required=True, help="narrow frame that the step lands in")
     args = parser.parse_args(argv)
@@ -138,7 +110,8 @@ def main(argv=None):
         misses = step_misses(judged, args.step_frame, step)
 
         supply_time, supply = load(os.path.join(run_dir(), args.supply), SUPPLY_NAMES)
-        energies = frame_energies(supply_time, supply["i_vdda"], supply["trk"], vdd, vdd)
+        bounds = comp_energy.frame_bounds(supply_time, supply["trk"], vdd, stimulus.PERIOD, len(judged))
+        energies = comp_energy.frame_energies(supply_time, supply["q_vdda"], bounds, vdd)
         narrow_ratio = energy_ratio(energies, judged, "N")
         window_ratio = energy_ratio(energies, judged, "W")
     except (MeasurementError, ValueError) as error:

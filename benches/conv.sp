@@ -4,6 +4,7 @@ ashkip conv: sine near the window limit with a step beyond the window and back
 .include ../spice/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include converter.spice
+.include output_caps.spice
 
 * -0.5 dBFS at 1.02 kHz moves 29.8 LSB a frame at its zero crossing, which sits at the sample
 * of frame 4, so the windowed frames 1 to 7 nearly fill the 64 codes of their windows

@@ -1,4 +1,5 @@
-* whole-converter fixture shared by the conv, dc, dacforce, power and sim benches
+* whole-converter fixture shared by the conv, dc, dacforce, quiet, power and view benches; the loads on
+* the outputs are in output_loads.spice (kit flip-flops) or output_caps.spice (their input capacitance)
 .param period=801.282n first_edge={period/2}
 
 * supplies, each from its own source so that its current reads alone
@@ -43,20 +44,3 @@ xbcode9 code_in9 0 0 vbench vbench dac_code9 sky130_fd_sc_hd__buf_1
 xdut vdda vddd 0 vrefp vrefn vcm vinp vinn clk rst_n full dacforce
 + dac_code9 dac_code8 dac_code7 dac_code6 dac_code5 dac_code4 dac_code3 dac_code2 dac_code1 dac_code0 quiet
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc win ovr narrow cmp_out ashkip
-
-* outputs into kit flip-flop inputs
-xload0 clk dout0 0 0 vbench vbench q0 sky130_fd_sc_hd__dfxtp_1
-xload1 clk dout1 0 0 vbench vbench q1 sky130_fd_sc_hd__dfxtp_1
-xload2 clk dout2 0 0 vbench vbench q2 sky130_fd_sc_hd__dfxtp_1
-xload3 clk dout3 0 0 vbench vbench q3 sky130_fd_sc_hd__dfxtp_1
-xload4 clk dout4 0 0 vbench vbench q4 sky130_fd_sc_hd__dfxtp_1
-xload5 clk dout5 0 0 vbench vbench q5 sky130_fd_sc_hd__dfxtp_1
-xload6 clk dout6 0 0 vbench vbench q6 sky130_fd_sc_hd__dfxtp_1
-xload7 clk dout7 0 0 vbench vbench q7 sky130_fd_sc_hd__dfxtp_1
-xload8 clk dout8 0 0 vbench vbench q8 sky130_fd_sc_hd__dfxtp_1
-xload9 clk dout9 0 0 vbench vbench q9 sky130_fd_sc_hd__dfxtp_1
-xloadeoc clk eoc 0 0 vbench vbench qeoc sky130_fd_sc_hd__dfxtp_1
-xloadwin clk win 0 0 vbench vbench qwin sky130_fd_sc_hd__dfxtp_1
-xloadovr clk ovr 0 0 vbench vbench qovr sky130_fd_sc_hd__dfxtp_1
-xloadnarrow clk narrow 0 0 vbench vbench qnarrow sky130_fd_sc_hd__dfxtp_1
-xloadcmp clk cmp_out 0 0 vbench vbench qcmp sky130_fd_sc_hd__dfxtp_1

@@ -4,6 +4,7 @@ ashkip dacforce: DAC thresholds and decisions of the carry codes 128, 256, 512 a
 .include ../spice/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include converter.spice
+.include output_caps.spice
 
 * code bits and input halves, written by ashkip_meas.stimulus. The bench's command writes its
 * own in their place for each of its two runs.

@@ -4,6 +4,7 @@ ashkip dc: mid-code inputs of codes 5, 301, 722 and 1018, each converted full an
 .include ../spice/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include converter.spice
+.include output_caps.spice
 
 .param frame={12*period} lsb={(vrefp-vrefn)/512}
 .param d5={(5-511.5)*lsb/2} d301={(301-511.5)*lsb/2} d722={(722-511.5)*lsb/2} d1018={(1018-511.5)*lsb/2}
@@ -47,11 +48,14 @@ option klu
 option reltol=1e-3
 option method=gear
 save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(xdut.cmp_clk) v(xdut.xcore.xcomparator.latp) v(xdut.xcore.xcomparator.latn)
++ v(xdut.xcore.topn) v(xdut.xcore.topp) v(full)
 tran 5n 97.7u 0 10n
 linearize
 * input at the source, ahead of the 1 kOhm, because the pins carry the switches' kickback
 let vdiff = v(inp_in) - v(inn_in)
 wrdata dc.txt vdiff v(xdut.trk) v(eoc) v(win) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 wrdata dc_latch.txt v(xdut.cmp_clk) v(xdut.trk) v(xdut.xcore.xcomparator.latp) v(xdut.xcore.xcomparator.latn)
+* for the model_dc bench: the top plates at each trial, and FULL of each conversion
+wrdata dc_plates.txt v(xdut.cmp_clk) v(xdut.xcore.topn) v(xdut.xcore.topp) v(full)
 .endc
 .end

@@ -4,6 +4,7 @@ ashkip power: the full and the windowed frame that follow reset
 .include ../spice/wireloads.spice
 .include ../build/ctrl/ashkip_ctrl.spice
 .include converter.spice
+.include output_loads.spice
 
 .param lsb={(vrefp-vrefn)/512} d411={(411-511.5)*lsb/2}
 vinp_dc inp_in 0 {vcm+d411}

@@ -4,6 +4,7 @@ ashkip quiet: a slow ramp with QUIET high, narrow frames, then a step beyond the
 .include ../spice/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include converter.spice
+.include output_caps.spice
 
 * The ramp rises 1 LSB a frame with every sample mid-code, so the frames read 300, 301 (6-bit),
 * 302, 303 (narrow) and 304. A +24 LSB step 20 ns after frame 4 samples puts narrow frame 5 beyond
@@ -45,8 +46,9 @@ save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(ovr) v(narrow) i(vdda) v(do
 tran 5n 69.5u 0 10n
 rusage trantime
 let vdiff = v(inp_in) - v(inn_in)
-let i_vdda = -i(vdda)
-wrdata quiet_supply.txt i_vdda v(xdut.trk)
+* VDDA charge integrated before linearize, as in the conv bench
+let q_vdda = integ(-i(vdda))
+wrdata quiet_supply.txt q_vdda v(xdut.trk)
 linearize
 wrdata quiet.txt vdiff v(xdut.trk) v(eoc) v(win) v(ovr) v(narrow) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)

@@ -4,6 +4,7 @@ ashkip dc decisions: the same run with the default truncation tolerance for XSPI
 .include ../spice/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include ../benches/converter.spice
+.include ../benches/output_loads.spice
 
 .param frame={12*period} lsb={(vrefp-vrefn)/512}
 .param d5={(5-511.5)*lsb/2} d301={(301-511.5)*lsb/2} d722={(722-511.5)*lsb/2} d1018={(1018-511.5)*lsb/2}

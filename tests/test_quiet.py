@@ -109,23 +109,8 @@ def test_energy_ratio_of_narrow_over_full_frames():
 
 def test_energy_ratio_without_narrow_frames_fails():
     rows = [{"mode": "F", "ovr": 0}, {"mode": "W", "ovr": 0}, {"mode": "F", "ovr": 0}]
-    with pytest.raises(MeasurementError, match="0 N frames"):
+    with pytest.raises(MeasurementError, match="0 windowed frames kept"):
         quiet.energy_ratio(np.ones(3), rows, "N")
-
-
-def test_frame_energies_of_known_current():
-    # TRK falls 1.5 cycles into each frame; 2 uA in the second frame, 1 uA elsewhere
-    frame = 12 * PERIOD
-    time = np.linspace(-0.1 * frame, 3.6 * frame, 40001)
-    trk = np.zeros_like(time)
-    for number in range(4):
-        trk[(time >= number * frame) & (time < number * frame + 1.5 * PERIOD)] = VDD
-    current = np.where((time >= frame) & (time < 2 * frame), 2e-6, 1e-6)
-    energies = quiet.frame_energies(time, current, trk, VDD, VDD)
-    assert energies.size == 3
-    assert energies[0] == pytest.approx(1e-6 * VDD * frame, rel=2e-3)
-    assert energies[1] == pytest.approx(2e-6 * VDD * frame, rel=2e-3)
-    assert energies[2] == pytest.approx(1e-6 * VDD * frame, rel=2e-3)
 
 
 # top plates beyond the rails

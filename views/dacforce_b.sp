@@ -4,6 +4,7 @@ ashkip dacforce, control as kit transistors, setting B: sparse, trapezoidal, rel
 .include ../spice/wireloads.spice
 .include ../build/ctrl/ashkip_ctrl.spice
 .include ../benches/converter.spice
+.include ../benches/output_loads.spice
 
 * code bits and input halves, written by ashkip_meas.stimulus
 .include ../build/stim/dacforce.spice

@@ -4,6 +4,7 @@ ashkip dacforce, control as kit transistors, setting C: setting A with a 1 ns st
 .include ../spice/wireloads.spice
 .include ../build/ctrl/ashkip_ctrl.spice
 .include ../benches/converter.spice
+.include ../benches/output_loads.spice
 
 * code bits and input halves, written by ashkip_meas.stimulus
 .include ../build/stim/dacforce.spice

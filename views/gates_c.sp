@@ -4,6 +4,7 @@ ashkip gates, control as kit transistors, setting C: setting A with a 1 ns step 
 .include ../spice/wireloads.spice
 .include ../build/ctrl/ashkip_ctrl.spice
 .include ../benches/converter.spice
+.include ../benches/output_loads.spice
 
 * inputs, FULL, DACFORCE and code bits, written by ashkip_meas.views
 .include ../build/views/gates.spice

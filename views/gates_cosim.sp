@@ -4,6 +4,7 @@ ashkip gates, co-simulated control: reset, FULL for one frame, two forced frames
 .include ../spice/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include ../benches/converter.spice
+.include ../benches/output_loads.spice
 
 * inputs, FULL, DACFORCE and code bits, written by ashkip_meas.views
 .include ../build/views/gates.spice

@@ -4,6 +4,7 @@ ashkip r5: carry flips in DAC-force mode, then the flip of 768 again with code 1
 .include ../spice/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include ../benches/converter.spice
+.include ../benches/output_loads.spice
 
 * inputs, FULL, DACFORCE and code bits, written by ashkip_meas.views
 .include ../build/views/r5.spice

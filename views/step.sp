@@ -4,6 +4,7 @@ ashkip step: an 800 LSB input step placed in one cycle of the third frame, co-si
 .include ../spice/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include ../benches/converter.spice
+.include ../benches/output_loads.spice
 
 * step_cycle and step_to come from the command line (--at), and the step starts from code 1000 - step_to
 .param frame={12*period} lsb={(vrefp-vrefn)/512}

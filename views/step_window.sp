@@ -4,6 +4,7 @@ ashkip step_window: a full-scale input step landing just before the sample of a 
 .include ../spice/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include ../benches/converter.spice
+.include ../benches/output_loads.spice
 
 * step_from and step_to are codes from the command line (--at); each input sits mid-code
 .param frame={12*period} lsb={(vrefp-vrefn)/512}
