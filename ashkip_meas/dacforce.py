@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import codes, decisions, expected, latch, model, stimulus
-from .dc import inlined
+from .model_dc import inlined
 from .corner import parameter
 from .wrdata import MeasurementError, load, run_dir
 

@@ -8,8 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ashkip_meas import shared, spectrum
-from ashkip_meas.wrdata import MeasurementError
+from ashkip_meas import spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -62,8 +61,8 @@ def write_spiceinit(work):
     (work / ".spiceinit").write_text(init.read_text())
 
 
-def run_deck(work, name, source, includes):
-    """Run one block deck at the corner in work, its log beside it."""
+def run_deck(work, name, source, includes, expected):
+    """Run one block deck at the corner and return its figures."""
     body = Path(source).read_text().splitlines()
     lines = [f"{name} at {os.environ.get('SIGNOFF_CORNER', '')}"]
     lines += [f".include {path}" for path in includes]
@@ -82,63 +81,47 @@ def run_deck(work, name, source, includes):
         raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {log}: "
                          + "; ".join(errors[:3]))
 
-
-def deck_figures(log, expected):
-    """The figures that a block deck printed in its log; every expected one must be a number."""
     figures = {}
-    for key, value in FIGURE.findall(Path(log).read_text(errors="replace")):
+    for key, value in FIGURE.findall(text):
         try:
             figures[key] = float(value)
         except ValueError:
             continue
     missing = [key for key in expected if key not in figures or not math.isfinite(figures[key])]
     if missing:
-        raise BenchError(f"{Path(log).stem}: no figure {', '.join(missing)}, see {log}")
+        raise BenchError(f"{name}: no figure {', '.join(missing)}, see {log}")
     return figures
 
 
-# each block deck: its source, the project netlists it includes besides the corner and the cells,
-# and the figures it must print
-BLOCK_DECKS = {
-    "array_gain": ("model/array_gain.sp", ["spice/wireloads.spice"],
-                   [f"gain_b{half}{plate}" for half in "pn" for plate in PLATES] + ["top_capacitance_f"]),
-    "core_steps": ("model/core_steps.sp", ["spice/wireloads.spice", "spice/core.spice"],
-                   ["tracking_time_constant_s", "tracking_residue", "settling_residue"]),
-    "comp_offset": ("model/comp_offset.sp", [], ["offset_v"]),
-    "comp_noise": ("benches/comp_noise.sp", [], ["noise_mv_rms"]),
-    "comp_tran": ("benches/comp_tran.sp", [], ["decision_ns", "wrong_decisions"]),
-}
-
-
-def run_blocks(folder):
-    """The five block decks at the corner in folder, which holds header.spice and cells.spice."""
-    sources = [ROOT / source for source, _, _ in BLOCK_DECKS.values()]
-    (folder / "kit_cells.spice").write_text(
-        kit_cells([path.read_text() for path in sources] + [(ROOT / "spice/core.spice").read_text()]))
-    write_spiceinit(folder)
-    for name, (source, extra, _) in BLOCK_DECKS.items():
-        run_deck(folder, name, ROOT / source, ["header.spice", "cells.spice", "kit_cells.spice"]
-                 + [ROOT / path for path in extra])
-
-
 def block_parameters(work):
-    """The model's parameters and the block figures at the corner.
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    wireloads = ROOT / "spice/wireloads.spice"
+    core = ROOT / "spice/core.spice"
+    sources = {
+        "array_gain": ROOT / "model/array_gain.sp",
+        "core_steps": ROOT / "model/core_steps.sp",
+        "comp_offset": ROOT / "model/comp_offset.sp",
+        "comp_noise": ROOT / "benches/comp_noise.sp",
+        "comp_tran": ROOT / "benches/comp_tran.sp",
+    }
+    (work / "kit_cells.spice").write_text(
+        kit_cells([path.read_text() for path in sources.values()] + [core.read_text()]))
 
-    The block runs are shared with the other bench of this sign-off run that asks for the same
-    corner and netlist (model and model_dc); the note says where they ran.
-    """
-    files = {"header.spice": environment("SIGNOFF_HEADER"), "cells.spice": environment("SIGNOFF_NETLIST")}
-    inputs = {ROOT / source for source, _, _ in BLOCK_DECKS.values()}
-    inputs |= {ROOT / path for _, extra, _ in BLOCK_DECKS.values() for path in extra}
-    texts = [f"{path.relative_to(ROOT)}\n{path.read_text()}" for path in sorted(inputs)]
-    folder, maker = shared.run_once("blocks", files, texts, run_blocks)
-    print(f"note: block runs in {folder}, made by the run in {maker}")
+    write_spiceinit(work)
 
-    blocks = {}
-    for name, (_, _, expected) in BLOCK_DECKS.items():
-        blocks.update(deck_figures(folder / f"{name}.log", expected))
-    if blocks["wrong_decisions"] != 0:
-        raise BenchError(f"comp_tran: {blocks['wrong_decisions']:g} wrong decisions at 0.1 LSB")
+    common = [header, netlist, "kit_cells.spice"]
+    array = run_deck(work, "array_gain", sources["array_gain"], common + [wireloads],
+                     [f"gain_b{half}{plate}" for half in "pn" for plate in PLATES] + ["top_capacitance_f"])
+    steps = run_deck(work, "core_steps", sources["core_steps"], common + [wireloads, core],
+                     ["tracking_time_constant_s", "tracking_residue", "settling_residue"])
+    offset = run_deck(work, "comp_offset", sources["comp_offset"], common, ["offset_v"])
+    noise = run_deck(work, "comp_noise", sources["comp_noise"], common, ["noise_mv_rms"])
+    timing = run_deck(work, "comp_tran", sources["comp_tran"], common, ["decision_ns", "wrong_decisions"])
+    if timing["wrong_decisions"] != 0:
+        raise BenchError(f"comp_tran: {timing['wrong_decisions']:g} wrong decisions at 0.1 LSB")
+
+    blocks = {**array, **steps, **offset, **noise, **timing}
     reference_v = float(environment("SIGNOFF_VREFP")) - float(environment("SIGNOFF_VREFN"))
     return derive_parameters(blocks, float(environment("SIGNOFF_TEMP")), reference_v), blocks
 
@@ -293,6 +276,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasurementError, ValueError, OSError) as error:
+    except (BenchError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

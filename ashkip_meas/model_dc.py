@@ -1,27 +1,92 @@
 import argparse
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import codes, conversion, dc, model, stimulus
+from . import codes, conversion, model, stimulus
 from .corner import parameter
 from .wrdata import MeasurementError, load, run_dir
 
-CONVERSIONS = dc.CONVERSIONS
-MODES = dc.MODES
-# written by benches/dc.sp beside dc.txt, on the same time grid
-PLATES_FILE = "dc_plates.txt"
-PLATE_NAMES = ["cmp_clk", "topn", "topp", "full"]
+ROOT = Path(__file__).resolve().parents[1]
+DC_DECK = ROOT / "benches" / "dc.sp"
+CONVERSIONS = 10
+MODES = "FWFWFWFWFF"
+NAMES = conversion.NAMES + ["full"]
+PLATE_NODES = ["v(xdut.cmp_clk)", "v(xdut.xcore.topn)", "v(xdut.xcore.topp)"]
+PLATE_NAMES = ["cmp_clk", "topn", "topp"]
+PLATES_FILE = "model_dc_plates.txt"
 TRIALS_FILE = "model_dc_trials.txt"
 
 
-def transistor_frames(time, vectors, full, vdd, period=stimulus.PERIOD):
-    """Each conversion of the transistor run as (sampled input in V, FULL at cycle 0, DOUT, WIN).
+def inlined(path, root):
+    """A project SPICE file with its own includes inlined and $ROOT replaced by root."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            lines += inlined((Path(path).parent / match.group(1)).resolve(), root)
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return lines
 
-    full is V(FULL) on the time axis of the other vectors.
-    """
+
+def transistor_deck(source, header, netlist, kit_cells, root=ROOT):
+    """The dc deck with the corner's header and cells, its includes inlined, FULL saved, and the
+    comparator clock and the top plates written to PLATES_FILE."""
+    lines = inlined(source, root)
+    if not lines:
+        raise MeasurementError(f"{source} is empty")
+    deck = [lines[0] + " (model_dc)", f".include {header}", f".include {netlist}", f".include {kit_cells}"]
+    saved = written = 0
+    for line in lines[1:]:
+        if line.startswith("save "):
+            present = line.split()[1:]
+            line += "".join(f" {node}" for node in ["v(full)"] + PLATE_NODES if node not in present)
+            saved += 1
+        if line.startswith("wrdata dc.txt "):
+            line += " v(full)"
+            written += 1
+            deck.append(line)
+            line = f"wrdata {PLATES_FILE} " + " ".join(PLATE_NODES)
+        deck.append(line)
+    if saved != 1 or written != 1:
+        raise MeasurementError(f"{source}: expected one save line and one wrdata dc.txt line, "
+                               f"found {saved} and {written}")
+    return "\n".join(deck) + "\n"
+
+
+def run_transistors(folder):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    # ngspice lowercases the Icarus image's path in the d_cosim .model line, so $ROOT becomes the
+    # root as seen from the run folder (dots only): an absolute path with capitals names no file
+    text = transistor_deck(DC_DECK, header, netlist, "kit_cells_dc.spice", root=os.path.relpath(ROOT, folder))
+    (folder / "kit_cells_dc.spice").write_text(model.kit_cells([text]))
+    deck = folder / "model_dc_transistors.sp"
+    deck.write_text(text)
+
+    model.write_spiceinit(folder)
+
+    log = folder / "model_dc_transistors.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    bad = [line for line in log.read_text(errors="replace").splitlines()
+           if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or bad:
+        first = bad[0] if bad else f"exit status {result.returncode}"
+        raise MeasurementError(f"the transistor run failed ({first}); see {log}")
+    return folder / "dc.txt"
+
+
+def transistor_frames(time, vectors, vdd, period=stimulus.PERIOD):
+    """Each conversion of the transistor run as (sampled input in V, FULL at cycle 0, DOUT, WIN)."""
     results = conversion.conversions(time, vectors, vdd, period)
     if len(results) < CONVERSIONS:
         raise MeasurementError(f"{len(results)} results, the run must give {CONVERSIONS}")
@@ -29,8 +94,8 @@ def transistor_frames(time, vectors, full, vdd, period=stimulus.PERIOD):
     for start, instant, dout, win in results[:CONVERSIONS]:
         vin = float(codes.sample(time, vectors["vdiff"], instant)[0])
         # FULL is sampled at the edge that starts cycle 0, and held well past it by the benches
-        full_read = int(codes.logic(time, full, instant - 1.25 * period, vdd)[0])
-        frames.append((vin, full_read, dout, win))
+        full = int(codes.logic(time, vectors["full"], instant - 1.25 * period, vdd)[0])
+        frames.append((vin, full, dout, win))
     modes = "".join("W" if frame[3] else "F" for frame in frames)
     if modes != MODES:
         raise MeasurementError(f"conversion modes {modes}, expected {MODES}")
@@ -191,13 +256,10 @@ def main(argv=None):
     try:
         folder = Path(run_dir())
         vdd = parameter("vdd")
-        shared, maker = dc.transistor_run()
-        print(f"note: transistor run in {shared}, made by the run in {maker}")
-        time, vectors = load(shared / "dc.txt", conversion.NAMES)
-        plate_time, plate_vectors = load(shared / PLATES_FILE, PLATE_NAMES)
-        if plate_time.shape != time.shape or np.any(plate_time != time):
-            raise MeasurementError(f"{PLATES_FILE} and dc.txt are not on one time grid")
-        frames = transistor_frames(time, vectors, plate_vectors["full"], vdd)
+        data = run_transistors(folder)
+        time, vectors = load(data, NAMES)
+        frames = transistor_frames(time, vectors, vdd)
+        plate_time, plate_vectors = load(folder / PLATES_FILE, PLATE_NAMES)
         samples = codes.crossings(time, vectors["trk"], 0.5 * vdd, rising=False)
         transistor = transistor_trials(plate_time, plate_vectors, vdd, samples)
 

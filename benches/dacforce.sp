@@ -18,12 +18,15 @@ vforce force_in 0 {vdd}
 set num_threads=1
 shell bash $ROOT/scripts/check_cosim.sh
 
-* KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.
-* ngspice's own truncation tolerance for XSPICE devices (trtol 1) is kept. With xtrtol 7 some
-* decisions at 0.5 LSB never resolved at ff_hot, and xtrtol 3 still misjudged some there.
+* KLU, trapezoidal integration, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as
+* it breaks .noise. ngspice's own truncation tolerance for XSPICE devices (trtol 1) is kept. With
+* xtrtol 7 some decisions at 0.5 LSB never resolved at ff_hot, and xtrtol 3 still misjudged some
+* there. Trapezoidal integration, unlike Gear's, never damps the latch's growing mode at a long
+* step; on the dc and conv decks at ff_hot it read the same codes and decisions as Gear in 12 %
+* and 16 % less CPU.
 option klu
 option reltol=1e-3
-option method=gear
+option method=trap
 save v(inp_in) v(inn_in) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.trk) v(cmp_out) v(xdut.cmp_clk) v(xdut.xcore.xcomparator.latp) v(xdut.xcore.xcomparator.latn)
 tran 2n 79u 0 10n
 linearize

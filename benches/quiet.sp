@@ -36,11 +36,11 @@ vcode9 code_in9 0 0
 set num_threads=1
 shell bash $ROOT/scripts/check_cosim.sh
 
-* KLU, Gear, reltol 1e-3 and a 10 ns step ceiling, with ngspice's own truncation tolerance for
-* XSPICE devices, as in the dc bench
+* KLU, trapezoidal integration, reltol 1e-3 and a 10 ns step ceiling, with ngspice's own
+* truncation tolerance for XSPICE devices, as in the dc bench
 option klu
 option reltol=1e-3
-option method=gear
+option method=trap
 save v(inp_in) v(inn_in) v(xdut.trk) v(eoc) v(win) v(ovr) v(narrow) i(vdda) v(dout0) v(dout1) v(dout2)
 + v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 tran 5n 69.5u 0 10n

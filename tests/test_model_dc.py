@@ -16,11 +16,58 @@ def dc_record(full_frame=9):
     return time, vectors
 
 
+# deck
+
+def test_deck_inlines_includes_and_saves_full(tmp_path):
+    (tmp_path / "sub.spice").write_text("* sub\nr1 a b {x}\n.model m d_cosim sim_args=[\"$ROOT/image\"]\n")
+    (tmp_path / "deck.sp").write_text("title line\n.include sub.spice\n.control\nsave v(a)\n"
+                                      "wrdata dc.txt v(a)\n.endc\n.end\n")
+    text = model_dc.transistor_deck(tmp_path / "deck.sp", "h.spice", "n.spice", "k.spice", root="/proj")
+    lines = text.splitlines()
+    assert lines[0] == "title line (model_dc)"
+    assert lines[1:4] == [".include h.spice", ".include n.spice", ".include k.spice"]
+    assert "r1 a b {x}" in lines
+    assert '.model m d_cosim sim_args=["/proj/image"]' in lines
+    assert "save v(a) v(full) " + " ".join(model_dc.PLATE_NODES) in lines
+    assert "wrdata dc.txt v(a) v(full)" in lines
+    assert f"wrdata {model_dc.PLATES_FILE} " + " ".join(model_dc.PLATE_NODES) in lines
+    assert not any(line.startswith(".include sub") for line in lines)
+
+
+def test_deck_saves_a_node_once(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.control\nsave v(a) v(xdut.cmp_clk)\nwrdata dc.txt v(a)\n.endc\n.end\n")
+    text = model_dc.transistor_deck(tmp_path / "deck.sp", "h", "n", "k")
+    save = next(line for line in text.splitlines() if line.startswith("save "))
+    assert save.split().count("v(xdut.cmp_clk)") == 1
+    assert "v(xdut.xcore.topn)" in save.split()
+
+
+def test_deck_without_its_save_line_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.control\nwrdata dc.txt v(a)\n.endc\n.end\n")
+    with pytest.raises(MeasurementError, match="one save line"):
+        model_dc.transistor_deck(tmp_path / "deck.sp", "h", "n", "k")
+
+
+def test_project_dc_deck_names_the_image_from_the_run_folder():
+    # the run folder lies inside the project, so the image's path holds no capitals to lose
+    folder = model_dc.ROOT / "build" / "Run" / "tt"
+    text = model_dc.transistor_deck(model_dc.DC_DECK, "h", "n", "k",
+                                    root=model_dc.os.path.relpath(model_dc.ROOT, folder))
+    assert 'sim_args=["../../../build/ctrl/ashkip_ctrl_cosim"]' in text
+
+
+def test_project_dc_deck_converts():
+    text = model_dc.transistor_deck(model_dc.DC_DECK, "h", "n", "k")
+    assert "$ROOT" not in text
+    assert text.count(" v(full)") == 2
+    assert text.count(f"wrdata {model_dc.PLATES_FILE} ") == 1
+
+
 # frames of the transistor run
 
 def test_frames_read_input_full_and_result():
     time, vectors = dc_record()
-    frames = model_dc.transistor_frames(time, vectors, vectors["full"], VDD, period=1.0)
+    frames = model_dc.transistor_frames(time, vectors, VDD, period=1.0)
     assert [(dout, win) for _, _, dout, win in frames] == DC_RESULTS
     assert [full for _, full, _, _ in frames] == [0] * 9 + [1]
     assert frames[2][0] == pytest.approx((301 - 511.5) * STEP)
@@ -30,7 +77,7 @@ def test_frames_with_wrong_modes_fail():
     time, vectors = dc_record()
     vectors["win"] = np.zeros_like(time)
     with pytest.raises(MeasurementError, match="conversion modes"):
-        model_dc.transistor_frames(time, vectors, vectors["full"], VDD, period=1.0)
+        model_dc.transistor_frames(time, vectors, VDD, period=1.0)
 
 
 # comparison

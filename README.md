@@ -28,14 +28,12 @@ of this revision, which ends in SIGNOFF PASS. The capacitor array `cdac_half` is
 extracted netlist is simulated. Every other block is the schematic: xschem leaf cells,
 hand-written SPICE above them and estimated wire loads for the routes outside the array. The
 whole-converter benches `conv`, `dc`, `dacforce`, `quiet` and `model_dc` run the control
-co-simulated, and `power` runs it as kit transistors (see Control views below). `dc` and
-`model_dc` read one transistor run of the `dc` deck at each corner, made by whichever of the two
-starts first (`ashkip_meas/shared.py`). In the co-simulated decks the outputs are loaded with the
-input capacitance of a kit flip-flop (benches/output_caps.spice); `power` and the view
-comparisons load them with the flip-flops themselves (benches/output_loads.spice). The rows
-marked model come from the real-number model, whose parameters the `model` bench takes from
-transistor runs of the blocks at the same corner, the extracted array included; `model` and
-`model_dc` share those block runs where corner and netlist are the same.
+co-simulated, and `power` runs it as kit transistors (see Control views below). In the
+co-simulated decks the outputs are loaded with the input capacitance of a kit flip-flop
+(benches/output_caps.spice); `power` and the view comparisons load them with the flip-flops
+themselves (benches/output_loads.spice). The rows marked model come from the real-number model,
+whose parameters the `model` bench takes from transistor runs of the blocks at the same corner,
+the extracted array included.
 
 The specification's rows:
 

@@ -295,8 +295,8 @@ which the `model` bench makes before every model run, so no figure of the model 
 The noise draws use fixed seeds, so a run repeats exactly. The model stops with a message when
 its parameter file is missing or unparsable, when a parameter is missing or repeated, and when a
 value lies outside its physical range (a negative noise, weight or time, or an attenuation
-outside 0 to 1). The `model_dc` bench reads the `dc` bench's transistor run at the same corner
-(one run serves both) and runs its inputs through the model, and compares the codes. It also compares the model with
+outside 0 to 1). The `model_dc` bench runs the `dc` bench's inputs through the transistors and
+through the model at the same corner and compares the codes. It also compares the model with
 the transistors at each of its 84 trials. V(TOPN) - V(TOPP) of the transistors, read 2 ns ahead
 of each rising edge of the comparator clock, is set against the model's top-plate difference at
 that trial. The rms of the model's comparator input (offset left out) less the transistors'
