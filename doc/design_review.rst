@@ -38,8 +38,10 @@ leaves and the drawn core, which are not built yet.
        two frames a sample, and long records go to the model.
      - The CI wall time and each bench's run time in the README. It was 1,205 s (20 minutes
        5 seconds) on a clean clone before the co-simulated benches dropped ``xtrtol=7`` (R16)
-       and gained the checks of R19 and R20 and the ``quiet`` bench. It is now 2,445 s
-       (40 minutes 45 seconds), bound by CPU, over the aim of 30 minutes. Open.
+       and gained the checks of R19 and R20 and the ``quiet`` bench, then 2,445 s. With the
+       co-simulated outputs loaded by the flip-flops' input capacitance and trapezoidal
+       integration it is 1,598 s (26 minutes 38 seconds), and the ``power`` bench is the
+       longest run.
    * - R3
      - A threshold bracketed at 2 LSB is lost to a 3 mV comparator offset in most 20-sample runs.
      - a bench can't measure

@@ -69,8 +69,8 @@ The project's own rows, in signoff/ashkip.toml, which gate CI like the specifica
 | quiet_narrow_frames | narrow conversions of the specification's sine with QUIET high, of 4,096 windowed | at least 100 | 305 | 305 | 307 | model | `model` |
 | quiet_narrow_ovr | narrow conversions of that record with OVR | 0 | 0 | 0 | 0 | model | `model` |
 | quiet_sndr_change_db | SNDR of that record against QUIET low, magnitude | at most 0.2 dB | 0.037 dB | 0.023 dB | 0.004 dB | model | `model` |
-| model_trial_noise | rms of the model's top-plate difference less the transistors' at each trial, over the comparator noise | at most 1.6 | 1.259 | 1.275 | 1.326 | both | `model_dc` |
-| model_trial_settling | the model's settling residue less the transistors', on a 256 LSB step | at most 0.1 LSB | 0.014 LSB | 0.0001 LSB | 0.017 LSB | both | `model_dc` |
+| model_trial_noise | rms of the model's top-plate difference less the transistors' at each trial, over the comparator noise | at most 1.6 | 1.252 | 1.270 | 1.320 | both | `model_dc` |
+| model_trial_settling | the model's settling residue less the transistors', on a 256 LSB step | at most 0.1 LSB | 0.010 LSB | 0.0003 LSB | 0.017 LSB | both | `model_dc` |
 | flow_unconstrained | timing endpoints of the routed control left unconstrained | 0 | 0 | | | OpenROAD | `flow` |
 
 The rows at tt alone are stated at typical by the specification, or are taken beside such a row,
@@ -160,8 +160,8 @@ cmp_clk is recorded but not timed, because OpenSTA forms no data path to a clock
 
 The datasheet (doc/datasheet.md) gives every figure with its conditions.
 
-Every row of the specification and every project row is met, and signoff/pending is empty. The
-CI wall time of 40 minutes 45 seconds is over the aim of 30 minutes (see Run time).
+Every row of the specification and every project row is met, and signoff/pending is empty. CI
+takes 26 minutes 38 seconds (see Run time).
 
 ## Further records
 
@@ -245,42 +245,46 @@ that the tools are there and runs `make test`.
 
 ## Run time
 
-`.ci/run` took 2,445 s (40 minutes 45 seconds) of wall time on a clean clone with an empty HOME on
-8 cores, with nothing else running on the machine. This is over the aim of 30 minutes. The first
-2 minutes build the netlists, the control and the array and run pytest on 8 workers. The two
-sign-off configurations then run side by side, and `signoff run signoff/ashkip.toml` sets the
-time: its spec check took 2,182 s and its planted faults 137 s. The times below are wall times of
-that run, taken from the files of each run folder, with all 8 cores busy for most of it. CPU time
-was not measured in it.
+`.ci/run` took 1,598 s (26 minutes 38 seconds) of wall time on a clean clone with an empty HOME on
+8 cores. Nothing else ran on the machine, apart from about two minutes of small one-off block runs
+on up to three cores while pytest ran. The first 2.3 minutes install the Python packages, build
+the netlists, the control and the array and run pytest on 8 workers (124 s). The two sign-off
+configurations then run side by side, and `signoff run signoff/ashkip.toml` sets the time: its
+spec check took 1,336 s and its planted faults 135 s. The times below are wall times of that run,
+taken from the files of each run folder.
 
 | bench | runs | frames a run | wall time a run | started |
 |---|---|---|---|---|
-| `power` (transistor view) | 1 | 2 | 1,098 s | 248 s |
-| `conv` (co-simulated) | 3 | 13 | 1,064 to 1,103 s | 654 to 763 s |
-| `dacforce` (co-simulated, two parts) | 3 | 9, then 2 x 4 at once | 1,146 to 1,181 s | 252 to 277 s |
-| `model_dc` (co-simulated, then the model) | 3 | 10 | 784 to 992 s | 767 to 1,397 s |
-| `dc` (co-simulated) | 3 | 10 | 640 to 654 s | 0 s |
-| `quiet` (co-simulated) | 3 | 7 | 438 to 484 s | 1,463 to 1,718 s |
-| `model` (block runs, then the model) | 6 | | 123 to 140 s | 0 to 644 s |
-| `dnl` (core alone, mismatch) | 20 | 2 | 47 to 66 s | 0 to 230 s |
-| `flow` (OpenROAD, 2 threads) | 1 | | 151 s | 1,447 s |
-| `comp_noise` | 3 | | 17 to 18 s | 231 to 246 s |
-| `logic` (Icarus) | 1 | | 18 s | 1,445 s |
+| `power` (transistor view) | 1 | 2 | 1,072 s | 263 s |
+| `dacforce` (co-simulated, two parts) | 3 | 9, then 2 x 4 at once | 548 to 592 s | 265 to 275 s |
+| `conv` (co-simulated) | 3 | 13 | 532 to 553 s | 463 to 510 s |
+| `model_dc` (co-simulated, then the model) | 3 | 10 | 423 to 532 s | 555 to 864 s |
+| `dc` (co-simulated) | 3 | 10 | 322 to 382 s | 0 s |
+| `quiet` (co-simulated) | 3 | 7 | 206 to 251 s | 1,016 to 1,033 s |
+| `model` (block runs, then the model) | 6 | | 128 to 148 s | 0 to 426 s |
+| `dnl` (core alone, mismatch) | 20 | 2 | 49 to 72 s | 0 to 220 s |
+| `flow` (OpenROAD, 2 threads) | 1 | | 146 s | 886 s |
+| `comp_noise` | 3 | | 20 to 23 s | 235 to 255 s |
+| `logic` (Icarus) | 1 | | 21 s | 865 s |
 
-The run is bound by CPU, not by its longest run: the benches add up to about 16,000 s of run time
-on 8 cores. The previous version took 1,205 s. Most of the growth comes from the co-simulated
-benches, which now keep ngspice's own truncation tolerance for XSPICE devices, because
-`set xtrtol=7` left comparator decisions unresolved at ff_hot (Design review, R16). One `dc` run
-at ff_hot took 688 s of CPU with ngspice's own tolerance against 320 s with `xtrtol=7` (one-off
-runs through `signoff sim`, not under the same load). `set xtrtol=3` saved a quarter of that CPU, but the CI run
-with it failed conv_unresolved and dacforce_decided at ff_hot (Design failures, Co-simulated
-decks: xtrtol 3 misjudged decisions at ff_hot). The rest comes from the second part of
-`dacforce` (8 more frames at each corner), the `quiet` bench (7 frames at each corner), the
-trial comparison of `model_dc` and the longer model records. The `quiet` bench was timed on one
-run at tt before its frame count was fixed: 351 s of CPU for 7 frames, 50 s a frame.
+The `power` bench, whose control is the gate netlist at transistor level, is now the longest run
+and ends the spec check. The co-simulated benches take about half the time they did, for two
+reasons. Their outputs are loaded with the kit flip-flop's input capacitance (D 1.678 fF, CLK
+1.794 fF, from its Liberty file) in place of 15 flip-flops at transistor level. In these decks the
+flip-flops hung on kit buffers behind the d_cosim output bridge and changed no figure, but they
+cost half the run time: a one-off `dc` run at ff_hot took 209 s of CPU without them against
+400 s with them, with the same codes and decisions. `power` and the view comparisons keep the
+flip-flops, because there the control's own output gates drive them on VDDD. The co-simulated
+decks also integrate with the trapezoidal rule in place of Gear's. One-off runs at ff_hot, each
+alone on the machine, took 12 % less CPU on `dc` (400 s against 454 s) and 16 % less on `conv`
+(472 s against 562 s), with the same codes, decisions and unresolved count (0). These one-off
+runs were copies of the CI run folders with the one line changed, run with ngspice directly.
 
-A clean-clone run of the same version with `set xtrtol=3` in the co-simulated decks took 2,039 s
-and failed the two rows named above.
+All co-simulated decks keep ngspice's own truncation tolerance for XSPICE devices, because
+`set xtrtol=7` left comparator decisions unresolved at ff_hot (Design review, R16), and a CI run
+with `set xtrtol=3` failed conv_unresolved and dacforce_decided at ff_hot (Design failures,
+Co-simulated decks: xtrtol 3 misjudged decisions at ff_hot). The previous version, with Gear and
+the flip-flop loads, took 2,445 s.
 
 In the transistor view of the control a frame takes about 400 s of CPU at tt, and the view takes
 about 28 s from the start of ngspice to the first clock edge, measured on a 0.41 us run of the

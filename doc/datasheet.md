@@ -165,8 +165,8 @@ parameters the same run took from the blocks at that corner.
 | narrow conversions | specification's sine with QUIET high, of 4,096 windowed | 305 | 305 | 307 (ff_hot) | at least 100 (project) | model | `model` |
 | SNDR change with QUIET high | same sine, against QUIET low | 0.004 dB (ff_hot) | 0.037 dB | 0.037 dB (tt) | at most 0.2 dB (project) | model | `model` |
 | model against transistors | worst code difference on the `dc` inputs | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | both | `model_dc` |
-| model against transistors, trials | rms of the top-plate difference less the transistors', over the comparator noise | 1.259 (tt) | 1.259 | 1.326 (ff_hot) | at most 1.6 (project) | both | `model_dc` |
-| model against transistors, settling | the model's settling residue less the transistors', 256 LSB step | 0.0001 LSB (ss_cold) | 0.014 LSB | 0.017 LSB (ff_hot) | at most 0.1 LSB (project) | both | `model_dc` |
+| model against transistors, trials | rms of the top-plate difference less the transistors', over the comparator noise | 1.252 (tt) | 1.252 | 1.320 (ff_hot) | at most 1.6 (project) | both | `model_dc` |
+| model against transistors, settling | the model's settling residue less the transistors', 256 LSB step | 0.0003 LSB (ss_cold) | 0.010 LSB | 0.017 LSB (ff_hot) | at most 0.1 LSB (project) | both | `model_dc` |
 
 The 1 LSB errors of `conv` are inputs just above a code transition, by 0.10 and 0.04 LSB at every
 corner, and by 0.20 LSB for one windowed input at ss_cold.
@@ -300,7 +300,7 @@ through the model at the same corner and compares the codes. It also compares th
 the transistors at each of its 84 trials. V(TOPN) - V(TOPP) of the transistors, read 2 ns ahead
 of each rising edge of the comparator clock, is set against the model's top-plate difference at
 that trial. The rms of the model's comparator input (offset left out) less the transistors'
-value, over the .noise estimate, reads 1.26 to 1.33, and 2.23 to 2.24 with the model's comparator
+value, over the .noise estimate, reads 1.25 to 1.32, and 2.23 to 2.24 with the model's comparator
 noise doubled. The model's settling residue less the transistors', fitted over the trials that
 follow a DAC step, reads at most 0.02 LSB on a 256 LSB step, and 0.23 to 0.26 LSB with ten times
 the residue.
