@@ -20,13 +20,16 @@ build/xschem/%.spice: xschem/%.sch
 xschem/cdac_half.sch: scripts/gen_cdac_half.py
 	python3 scripts/gen_cdac_half.py > $@
 
-layout: build/layout/cdac_half.gds
+# every drawn block: layout/NAME.tcl writes build/layout/NAME.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-build/layout/cdac_half.gds: layout/cdac_half.tcl
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/cdac_half.tcl < /dev/null > build/layout/cdac_half.log
+	  $< < /dev/null > build/layout/$*.log
 	@test -s $@
 
 ctrl: build/ctrl/ashkip_ctrl.spice build/ctrl/ashkip_ctrl_cosim

@@ -34,6 +34,21 @@ def frame_modes(time, win, bounds, period, vdd):
     return codes.logic(time, win, at, vdd)
 
 
+def evaluation_bounds(time, bounds, period):
+    """Frame bounds moved one cycle on, for the comparator's energy.
+
+    The evaluation of a frame's cycle 11 ends in the next frame's cycle 0, and the comparator is
+    idle in cycle 1, so a frame's own evaluations lie between the starts of its cycle 1 and the
+    next frame's. Bounds at the frame starts would hand each evaluation of cycle 11 to the next
+    frame, and leave the first frame after reset one short, or count a clock pulse that the
+    gate may pass at power-up in its place.
+    """
+    moved = np.asarray(bounds, dtype=float) + period
+    if moved[-1] > time[-1]:
+        raise MeasurementError(f"the last frame's evaluations end at {moved[-1]:.4e} s, after the record")
+    return moved
+
+
 def frame_energies(time, charge, bounds, volts):
     """Energy drawn from a supply at volts in each frame, from the supply's cumulative charge."""
     at = codes.sample(time, charge, bounds)
@@ -84,7 +99,7 @@ def main(argv=None):
         period = stimulus.PERIOD
         bounds = frame_bounds(time, vectors["trk"], vdd, period, args.frames)
         modes = frame_modes(time, vectors["win"], bounds, period, vdd)
-        energies = frame_energies(time, vectors["q_vdda"], bounds, vdd)
+        energies = frame_energies(time, vectors["q_vdda"], evaluation_bounds(time, bounds, period), vdd)
         ratio, full, windowed = window_ratio(energies, modes, excluded)
     except (MeasurementError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

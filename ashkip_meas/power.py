@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from . import codes, stimulus
+from .comp_energy import evaluation_bounds
 from .corner import parameter
 from .wrdata import MeasurementError, load, run_dir
 
@@ -53,10 +54,15 @@ def main(argv=None):
 
         first = frame_energies(time, vectors, volts, starts, full)
         second = frame_energies(time, vectors, volts, starts, windowed)
-        if first["vdda"] <= 0:
-            raise MeasurementError(f"comparator energy of the full frame is {first['vdda']:.3e} J")
         duration = starts[windowed + 1] - starts[full]
         total = (sum(first.values()) + sum(second.values())) / duration
+
+        # comparator energy over each frame's own evaluations (comp_energy.evaluation_bounds)
+        evaluations = evaluation_bounds(time, starts[full:windowed + 2], period)
+        comparator = [energy(time, vdd * vectors["i_vdda"], evaluations[number], evaluations[number + 1])
+                      for number in range(2)]
+        if comparator[0] <= 0:
+            raise MeasurementError(f"comparator energy of the full frame is {comparator[0]:.3e} J")
     except (MeasurementError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -64,8 +70,10 @@ def main(argv=None):
     print("supply   full_pj  windowed_pj")
     for supply in SUPPLIES:
         print(f"{supply:6s} {first[supply] * 1e12:9.3f} {second[supply] * 1e12:12.3f}")
+    print(f"comparator_full_pj = {comparator[0] * 1e12:.4f}")
+    print(f"comparator_windowed_pj = {comparator[1] * 1e12:.4f}")
     print(f"total_uw = {total * 1e6:.4f}")
-    print(f"comp_energy_ratio = {second['vdda'] / first['vdda']:.4f}")
+    print(f"comp_energy_ratio = {comparator[1] / comparator[0]:.4f}")
     return 0
 
 

@@ -111,7 +111,8 @@ def main(argv=None):
 
         supply_time, supply = load(os.path.join(run_dir(), args.supply), SUPPLY_NAMES)
         bounds = comp_energy.frame_bounds(supply_time, supply["trk"], vdd, stimulus.PERIOD, len(judged))
-        energies = comp_energy.frame_energies(supply_time, supply["q_vdda"], bounds, vdd)
+        energies = comp_energy.frame_energies(
+            supply_time, supply["q_vdda"], comp_energy.evaluation_bounds(supply_time, bounds, stimulus.PERIOD), vdd)
         narrow_ratio = energy_ratio(energies, judged, "N")
         window_ratio = energy_ratio(energies, judged, "W")
     except (MeasurementError, ValueError) as error:

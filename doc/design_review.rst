@@ -7,8 +7,8 @@ fix it. The last column names the test or run that covers the finding.
 
 R1 to R15 come from the review of the first plan and of the first build. R16 to R20 and R26 come
 from a review of the landed design, and R21 to R25 from the review of the next change (quiet
-mode, drawn leaves, drawn core) before it was built. R18 and R23 to R25 belong to the drawn
-leaves and the drawn core, which are not built yet.
+mode, drawn leaves, drawn core) before it was built. R24 and R25 belong to the drawn core,
+which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -189,10 +189,15 @@ leaves and the drawn core, which are not built yet.
      - ``top_reset`` leaks at ff_hot with a top plate near a rail, about 0.26 LSB over the first
        bit cycle for inputs within about 130 codes of a rail.
      - costs dc_codes margin
-     - A standard-threshold or longer device, before ``top_reset`` is drawn.
-     - Not built yet. The model's trial comparison in ``model_dc`` at ff_hot shows the full
-       conversions of codes 5 and 1018 off by a constant -0.5 and +0.6 mV (about 0.2 LSB) over
-       every trial, and their windowed repeats not, as this leak predicts.
+     - The three lvt nfets of ``top_reset`` are 0.5 um long instead of 0.15 um, still lvt for
+       their overdrive at VCM at ss_cold (Design failures, top_reset: leakage between the top
+       plates at ff_hot). The same case now leaks 0.58 and 1.24 nA, and the leaf was drawn after
+       the repair.
+     - The ``top_reset`` configuration's leakage row, with a plate 0.1 V from VDD and VSS: 0.074 nA
+       at ff_hot on the extracted layout (at most 0.5 nA). In ``model_dc`` at ff_hot the trial
+       ratio fell from 1.32 to 1.07 and the worst trial difference from 0.68 to 0.32 mV (one-off
+       ``signoff sim`` run, with the array, ``top_reset``, ``dac_switch`` and ``tgate``
+       extracted).
    * - R19
      - comp_energy is measured at one DC code, where the windowed frame toggles the SR latch once
        against five times in the full frame, so 0.568 is below the 0.6 that gating alone gives.
@@ -234,8 +239,15 @@ leaves and the drawn core, which are not built yet.
    * - R23
      - Drawn leaves disarm both planted circuit faults, which patch the schematics only.
      - sign-off fails
-     - Each patch makes the same slip in the schematic and in the layout script.
-     - Not built yet: no leaf but the array is drawn.
+     - Each patch makes the same slip in the schematic and in the layout script, and its fault
+       rebuilds both (``make netlists layout``), so LVS still matches. On the extracted
+       comparator the narrow pair reads 0.751 mV in ``comp_noise`` at ff_hot, under the 0.8 mV
+       limit, so ``comparator_pair_narrow`` moved to the comparator's own configuration, whose
+       offset_sigma row it fails (Layout, Comparator, Planted fault).
+     - The faults of ``signoff run``: ``dac_switch_pmos_long`` fails sndr in
+       ``signoff/ashkip.toml`` and on_resistance in ``signoff/dac_switch.toml``;
+       ``comparator_pair_narrow`` fails offset_sigma in ``signoff/comparator.toml`` (5.74 mV
+       against at most 3).
    * - R24
      - A drawn core listed in place of its leaves leaves benches without subcircuits.
      - blocks comp_noise, sndr, model_match

@@ -37,10 +37,11 @@ set_output_delay {*}$outside -max [expr {$period / 4}] $digital_outputs
 set_output_delay {*}$outside -min 0 $digital_outputs
 
 # comparator decision
-# The comparator decides within 9.71 ns of the cmp_clk edge at 0.1 LSB overdrive at ss_cold
-# (comp_tran). Another 50 ns is assumed for the SR latch and the wire. The latch holds the
-# decision until the next evaluation, so it changes 1 ns after a cmp_clk edge at the earliest.
-set_input_delay -clock cmp_clk -max [expr {9.71 + 50}] [get_ports cmp]
+# The drawn comparator decides within 21.11 ns of the cmp_clk edge at 0.1 LSB overdrive at
+# ss_cold (decision_time of signoff/comparator.toml, extracted). Another 50 ns is assumed for the
+# SR latch and the wire. The latch holds the decision until the next evaluation, so it changes
+# 1 ns after a cmp_clk edge at the earliest.
+set_input_delay -clock cmp_clk -max [expr {21.11 + 50}] [get_ports cmp]
 set_input_delay -clock cmp_clk -min 1 [get_ports cmp]
 
 # DAC code

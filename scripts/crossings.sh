@@ -1,22 +1,26 @@
 #!/usr/bin/env bash
-# usage: scripts/crossings.sh [BENCH ...], by default comp_tran comp_noise dnl dc
+# usage: scripts/crossings.sh [BENCH ...], by default comp_tran comp_noise dnl dc and every drawn
+# leaf's own bench; a leaf's bench is named LEAF:BENCH
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
-config=crossings/ashkip_crossings.toml
 corners=ss_cold_vdd_high,ff_hot_vdd_low,ss_cold_rc_low,ff_hot_rc_high
 jobs=${JOBS:-3}
 if [ $# -eq 0 ]; then
-  set -- comp_tran comp_noise dnl dc
+  set -- comp_tran comp_noise dnl dc comparator:decision dac_switch:ron tgate:track top_reset:leak
 fi
 
 mkdir -p build/crossings
 failed=()
-for bench in "$@"; do
-  # --samples 0 leaves the mismatch row out, so dnl runs its nominal sample only
+for entry in "$@"; do
+  case $entry in
+    *:*) config=crossings/${entry%%:*}.toml; bench=${entry#*:}; out=${entry%%:*}_$bench ;;
+    *) config=crossings/ashkip_crossings.toml; bench=$entry; out=$bench ;;
+  esac
+  # --samples 0 leaves the mismatch rows out, so dnl runs its nominal sample only
   if ! signoff sim "$config" "$bench" --corner "$corners" --samples 0 -j "$jobs" \
-      --out "build/crossings/$bench" 2>&1 | tee "build/crossings/$bench.log"; then
-    failed+=("$bench")
+      --out "build/crossings/$out" 2>&1 | tee "build/crossings/$out.log"; then
+    failed+=("$entry")
   fi
 done
 

@@ -1,7 +1,8 @@
-* routes outside the drawn array, still estimated: the top plate's route to the comparator
-* (30 fF of met4 and met3), each bottom net's route from the array edge to its switches
-* (10 fF), and 0.05 fF of coupling where that route crosses the top plate's; everything
-* inside the array comes from its extracted netlist
+* routes between the drawn blocks, still estimated: the top plate's route from the array to the
+* pins of the comparator and top_reset (30 fF of met4 and met3), each bottom net's route from
+* the array edge to the pins of its switches (10 fF), and 0.05 fF of coupling where that route
+* crosses the top plate's. Everything inside a block, the array and the four leaves, comes from
+* its extracted netlist and is not part of these figures.
 .subckt wireloads TOPP TOPN BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPL BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BNL VSS
 
 * top plates

@@ -11,8 +11,9 @@ PERIOD = stimulus.PERIOD
 def sine_record(energies, modes, extra=0.6):
     """Cumulative VDDA charge of frames of given energy, WIN showing each frame's mode in the next frame.
 
-    Frame n starts at 12 n + 1 cycles and TRK falls 1.5 cycles into it. The record ends extra
-    frames after the last start, with TRK high from the next start on.
+    Frame n starts at 12 n + 1 cycles and TRK falls 1.5 cycles into it. Its comparator draws from
+    its cycle 2 to the middle of the next frame's cycle 0. The record ends extra frames after the
+    last start, with TRK high from the next start on.
     """
     frames = len(energies)
     time = np.arange(0, 12 * (frames + extra) + 1, 0.01) * PERIOD
@@ -24,7 +25,8 @@ def sine_record(energies, modes, extra=0.6):
     current = np.zeros_like(time)
     for frame, (energy, mode) in enumerate(zip(energies, modes)):
         win[(time >= start[frame + 1]) & (time < start[frame + 2])] = VDD * mode
-        current[(time >= start[frame]) & (time < start[frame + 1])] = energy / VDD / (12 * PERIOD)
+        span = (time >= start[frame] + 2 * PERIOD) & (time < start[frame + 1] + 0.5 * PERIOD)
+        current[span] = energy / VDD / (10.5 * PERIOD)
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
     return time, {"q_vdda": charge, "trk": trk, "win": win}
 
@@ -36,7 +38,8 @@ def test_ratio_of_means_known_answer(full, windowed):
     time, vectors = sine_record(energies, modes)
     bounds = comp_energy.frame_bounds(time, vectors["trk"], VDD, PERIOD, 5)
     assert list(comp_energy.frame_modes(time, vectors["win"], bounds, PERIOD, VDD)) == modes
-    measured = comp_energy.frame_energies(time, vectors["q_vdda"], bounds, VDD)
+    measured = comp_energy.frame_energies(
+        time, vectors["q_vdda"], comp_energy.evaluation_bounds(time, bounds, PERIOD), VDD)
     assert measured == pytest.approx(energies, rel=0.01)
     ratio, mean_full, mean_windowed = comp_energy.window_ratio(measured, modes)
     assert ratio == pytest.approx(windowed / full, rel=0.01)
@@ -102,3 +105,23 @@ def test_main_prints_ratio_and_refuses_bad_input(tmp_path, monkeypatch, capsys):
     (tmp_path / "garbled.txt").write_text("0 1 0 x 0 0\n")
     assert comp_energy.main(["garbled.txt", "--frames", "6"]) == 1
     assert "comp_energy_ratio" not in capsys.readouterr().out
+
+
+def test_frame_starts_hand_the_last_evaluation_to_the_next_frame():
+    energies = [1e-12, 0.5e-12, 1e-12]
+    time, vectors = sine_record(energies, [0, 1, 0])
+    bounds = comp_energy.frame_bounds(time, vectors["trk"], VDD, PERIOD, 3)
+    at_starts = comp_energy.frame_energies(time, vectors["q_vdda"], bounds, VDD)
+    spill = 0.5 / 10.5
+    assert at_starts[0] == pytest.approx(energies[0] * (1 - spill), rel=0.01)
+    assert at_starts[1] == pytest.approx(energies[1] * (1 - spill) + energies[0] * spill, rel=0.01)
+    moved = comp_energy.evaluation_bounds(time, bounds, PERIOD)
+    assert moved - bounds == pytest.approx([PERIOD] * 4)
+    assert comp_energy.frame_energies(time, vectors["q_vdda"], moved, VDD) == pytest.approx(energies, rel=0.01)
+
+
+def test_evaluations_past_the_record_fail():
+    time, vectors = sine_record([1e-12, 0.5e-12, 1e-12], [0, 1, 0], extra=0.05)
+    bounds = comp_energy.frame_bounds(time, vectors["trk"], VDD, PERIOD, 3)
+    with pytest.raises(MeasurementError, match="after the record"):
+        comp_energy.evaluation_bounds(time, bounds, PERIOD)

@@ -302,9 +302,10 @@ def power_record(vdda_full, vdda_windowed, vddd=1e-6, modes=(0, 1, 0, 1, 0)):
     win = np.zeros_like(time)
     for frame, mode in enumerate(modes):
         win[(time >= 12 * (frame + 1) * period) & (time < 12 * (frame + 2) * period)] = VDD * mode
+    # the comparator draws from cycle 2 of a frame to the middle of the next frame's cycle 0
     i_vdda = np.zeros_like(time)
     for frame in range(5):
-        span = (time >= 12 * frame * period) & (time < 12 * (frame + 1) * period)
+        span = (time >= (12 * frame + 2) * period) & (time < (12 * frame + 12.5) * period)
         i_vdda[span] = vdda_windowed if frame % 2 else vdda_full
     vectors = {"i_vdda": i_vdda, "i_vddd": np.full_like(time, vddd), "i_vrefp": np.full_like(time, 2e-6),
                "i_vrefn": np.full_like(time, -2e-6), "i_vcm": np.zeros_like(time),
@@ -324,7 +325,9 @@ def test_power_main_ratio_and_total(tmp_path, monkeypatch, capsys, full_current,
     ratio = float(out.split("comp_energy_ratio = ")[1].split()[0])
     total = float(out.split("total_uw = ")[1].split()[0])
     assert ratio == pytest.approx(windowed_current / full_current, rel=1e-3)
-    expected_total = 1.8 * (full_current + windowed_current) / 2 + 1.8 * 1e-6 + 1.5 * 2e-6
+    # frames 2 and 3 hold 10.5 cycles of their own current, less the last half cycle of frame 3 and
+    # plus that of frame 1, both at the windowed current
+    expected_total = 1.8 * 10.5 * (full_current + windowed_current) / 24 + 1.8 * 1e-6 + 1.5 * 2e-6
     assert total == pytest.approx(expected_total * 1e6, rel=1e-3)
 
 

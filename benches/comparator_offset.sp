@@ -1,0 +1,66 @@
+comparator alone: input offset by bisection on the flip of one decision
+.param tc=801.282n
+
+vdda vdda 0 {vdd}
+vbench vbench 0 {vdd}
+
+* each input through 1 kOhm from VCM, loaded with one array's top plate
+vinp inp_source 0 {vcm}
+vinn inn_source 0 {vcm}
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+cinp inp 0 17.7p
+cinn inn 0 17.7p
+
+* one reset and one evaluation
+vclk clk_in 0 pulse(0 {vdd} {tc/2} 1n 1n {tc/2-1n} {2*tc})
+xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
+
+xdut inp inn clk outp outn vdda 0 comparator
+xload 0 outp 0 0 vbench vbench q sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+
+* vectors die with their plot, so the search keeps its state in variables
+op
+let common = v(inp_source)
+let half = v(vdda)/2
+set common = "$&common"
+set half = "$&half"
+destroy all
+
+* 60 mV in 16 halvings, so that a comparator far outside its budget still gives a figure
+set low = "-0.03"
+set high = "0.03"
+repeat 16
+  let middle = ($low + $high)/2
+  let positive = $common + middle/2
+  let negative = $common - middle/2
+  set middle = "$&middle"
+  alter vinp dc = $&positive
+  alter vinn dc = $&negative
+  tran 0.2n 790n
+  let level = -10
+  meas tran level find v(outp) at=780n > /dev/null
+  if level < -1
+    echo "error: no decision level"
+  end
+  if level > $half
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+  destroy all
+end
+
+* a flip at the end of the range is no flip
+let offset = ($low + $high)/2
+if abs(offset) < 29.9m
+  let offset_mv = offset*1e3
+  echo "offset_mv = $&offset_mv"
+else
+  echo "error: the decision does not flip within 30 mV"
+end
+.endc
+.end
