@@ -24,6 +24,12 @@ vcode7 code_in7 0 0
 vcode8 code_in8 0 0
 vcode9 code_in9 0 0
 
+* Breakpoints 1 to 0.6 ns ahead of every CLK edge, so that no long time step ends on an edge of
+* the clock. Such a step let a counter flip-flop of the gate-level control jump state at the
+* edge that followed it.
+vedge edge_mark 0 PULSE(0 1 {first_edge-1n} 0.1n 0.1n 0.2n {period/2})
+redge edge_mark 0 1k
+
 .control
 set num_threads=1
 * KLU, Gear, reltol 1e-3 and a 10 ns step ceiling. KLU stays out of [spice] as it breaks .noise.

@@ -24,10 +24,12 @@ for six cycles. NARROW marks its result.
 ## Results
 
 The figures below come from `signoff run signoff/ashkip.toml`, run by `.ci/run` on a clean clone
-of this revision, which ends in SIGNOFF PASS. The capacitor array `cdac_half` is drawn and its
-extracted netlist is simulated. Every other block is the schematic: xschem leaf cells,
-hand-written SPICE above them and estimated wire loads for the routes outside the array. The
-whole-converter benches `conv`, `dc`, `dacforce`, `quiet` and `model_dc` run the control
+of this revision, which ends in SIGNOFF PASS. Every leaf cell of the core is drawn: the
+capacitor array `cdac_half`, the comparator, the reference switch `dac_switch`, the sampling
+switch `tgate` and the top-plate reset `top_reset`, and every bench that holds one simulates
+its extracted netlist (Layout). The levels above the leaves are hand-written SPICE, with kit
+cells for the code and clock drivers and estimated wire loads for the routes between the blocks.
+The whole-converter benches `conv`, `dc`, `dacforce`, `quiet` and `model_dc` run the control
 co-simulated, and `power` runs it as kit transistors (see Control views below). In the
 co-simulated decks the outputs are loaded with the input capacitance of a kit flip-flop
 (benches/output_caps.spice); `power` and the view comparisons load them with the flip-flops
@@ -39,14 +41,14 @@ The specification's rows:
 
 | row | figure | limit | tt | ss_cold | ff_hot | from | bench |
 |---|---|---|---|---|---|---|---|
-| sndr | SNDR, -0.5 dBFS sine at 1028.3 Hz, 8192 conversions with reduced switching | at least 56 dB | 61.07 dB | 61.26 dB | 60.77 dB | model | `model` |
-| sfdr (stretch) | SFDR of the same record | at least 70 dB | 84.22 dB | 83.43 dB | 85.41 dB | model | `model` |
-| enob_hot (stretch) | ENOB of the same record at 125 C | at least 9.3 bit | 9.817 bit | 9.823 bit | 9.802 bit | model | `model` |
+| sndr | SNDR, -0.5 dBFS sine at 1028.3 Hz, 8192 conversions with reduced switching | at least 56 dB | 61.13 dB | 61.28 dB | 60.88 dB | model | `model` |
+| sfdr (stretch) | SFDR of the same record | at least 70 dB | 83.40 dB | 83.19 dB | 84.68 dB | model | `model` |
+| enob_hot (stretch) | ENOB of the same record at 125 C | at least 9.3 bit | 9.824 bit | 9.838 bit | 9.821 bit | model | `model` |
 | conversion, conversion_tt | worst code error, sine near the window limit, a step beyond the window and back | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | transistors | `conv` |
 | dc_codes | worst code error, codes 5, 301, 722 and 1018, full and windowed, and FULL high | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | transistors | `dc` |
-| dac_force | worst flip error at the major carries from the DAC thresholds, common offset removed | at most 1 LSB | 0.056 LSB | 0.061 LSB | 0.053 LSB | transistors | `dacforce` |
-| dnl_carries | worst DNL at the four major carries, 20 fixed-seed mismatch samples | at most 0.8 LSB | 0.119 LSB | | | transistors | `dnl` |
-| comp_noise | comparator input-referred noise, .noise estimate, loaded by the extracted array | at most 0.8 mV rms | 0.257 mV | 0.189 mV | 0.348 mV | transistors | `comp_noise` |
+| dac_force | worst flip error at the major carries from the DAC thresholds, common offset removed | at most 1 LSB | 0.057 LSB | 0.061 LSB | 0.053 LSB | transistors | `dacforce` |
+| dnl_carries | worst DNL at the four major carries, 20 fixed-seed mismatch samples | at most 0.8 LSB | 0.118 LSB | | | transistors | `dnl` |
+| comp_noise | comparator input-referred noise, .noise estimate, loaded by the extracted array | at most 0.8 mV rms | 0.230 mV | 0.180 mV | 0.311 mV | transistors | `comp_noise` |
 | power | total power at 104 kS/s, reference charge included | at most 20 uW | 8.42 uW | | | transistors | `power` |
 | comp_energy | comparator energy of a windowed conversion over a full one, code 411 | at most 0.70 | 0.570 | | | transistors | `power` |
 | model_match | worst code difference between the model and the transistors on the `dc` inputs | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | both | `model_dc` |
@@ -62,15 +64,15 @@ The project's own rows, in signoff/ashkip.toml, which gate CI like the specifica
 | quiet_codes | worst code error with QUIET high: slow ramp with narrow frames, a step beyond the narrow window | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | transistors | `quiet` |
 | quiet_flags | results whose OVR differs from the ideal | 0 | 0 | 0 | 0 | transistors | `quiet` |
 | quiet_step | misses of the step: window edge, OVR, next full code exact | 0 | 0 | 0 | 0 | transistors | `quiet` |
-| quiet_energy | comparator energy of a narrow conversion over a full one, from VDDA | at most 0.45 | 0.405 | | | transistors | `quiet` |
-| comp_energy_sine | comparator energy of a windowed conversion over a full one, mean over the `conv` sine | at most 0.70 | 0.579 | | | transistors | `conv` |
+| quiet_energy | comparator energy of a narrow conversion over a full one, from VDDA | at most 0.45 | 0.407 | | | transistors | `quiet` |
+| comp_energy_sine | comparator energy of a windowed conversion over a full one, mean over the `conv` sine | at most 0.70 | 0.593 | | | transistors | `conv` |
 | dc_unresolved, conv_unresolved, dacforce_unresolved | comparator decisions with the latch nodes less than VDDA/2 apart 10 ns before the evaluation ends | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | transistors | `dc`, `conv`, `dacforce` |
 | dacforce_decided | carries whose CMP_OUT does not change between inputs 0.25 LSB either side of the DAC threshold | 0 | 0 | 0 | 0 | transistors | `dacforce` |
-| quiet_narrow_frames | narrow conversions of the specification's sine with QUIET high, of 4,096 windowed | at least 100 | 305 | 305 | 307 | model | `model` |
+| quiet_narrow_frames | narrow conversions of the specification's sine with QUIET high, of 4,096 windowed | at least 100 | 305 | 301 | 306 | model | `model` |
 | quiet_narrow_ovr | narrow conversions of that record with OVR | 0 | 0 | 0 | 0 | model | `model` |
-| quiet_sndr_change_db | SNDR of that record against QUIET low, magnitude | at most 0.2 dB | 0.037 dB | 0.023 dB | 0.004 dB | model | `model` |
-| model_trial_noise | rms of the model's top-plate difference less the transistors' at each trial, over the comparator noise | at most 1.6 | 1.252 | 1.270 | 1.320 | both | `model_dc` |
-| model_trial_settling | the model's settling residue less the transistors', on a 256 LSB step | at most 0.1 LSB | 0.010 LSB | 0.0003 LSB | 0.017 LSB | both | `model_dc` |
+| quiet_sndr_change_db | SNDR of that record against QUIET low, magnitude | at most 0.2 dB | 0.060 dB | 0.015 dB | 0.027 dB | model | `model` |
+| model_trial_noise | rms of the model's top-plate difference less the transistors' at each trial, over the comparator noise | at most 1.6 | 1.158 | 1.225 | 1.053 | both | `model_dc` |
+| model_trial_settling | the model's settling residue less the transistors', on a 256 LSB step | at most 0.1 LSB | 0.009 LSB | 0.006 LSB | 0.012 LSB | both | `model_dc` |
 | flow_unconstrained | timing endpoints of the routed control left unconstrained | 0 | 0 | | | OpenROAD | `flow` |
 
 The rows at tt alone are stated at typical by the specification, or are taken beside such a row,
@@ -138,21 +140,40 @@ in Magic and in the kit's KLayout deck, LVS matched, and each bit's extracted ca
 
 | planted fault | slip | caught by |
 |---|---|---|
-| `comparator_pair_narrow` | comparator input pair drawn at a tenth of its width | comp_noise, 1.04 mV at ff_hot |
-| `dac_switch_pmos_long` | VREFP switch of `dac_switch` drawn 15 um long instead of 0.15 um | sndr, 20.15 dB at ss_cold (model) |
+| `comparator_pair_narrow` | comparator input pair drawn at a tenth of its width, schematic and layout | offset_sigma of `signoff/comparator.toml`, 5.74 mV |
+| `dac_switch_pmos_long` | VREFP switch of `dac_switch` drawn 15 um long instead of 0.15 um, schematic and layout | sndr (model), and on_resistance of `signoff/dac_switch.toml` |
 | `cmp_out_late` | CMP_OUT registered one cycle late | logic_bench, 24,006 failed comparisons |
 | `cdac_row_strap_missing` | a top-plate strap of the array left off | LVS of `cdac_half` |
 
-The comparator bench `comp_tran` gives a decision time at 0.1 LSB overdrive of 7.55 ns at tt,
-9.71 ns at ss_cold and 6.06 ns at ff_hot, with no wrong decision. It is not a row of its own,
-and the `model` bench runs it for the model's decision time, loaded like `comp_noise` by two
-extracted arrays.
+The comparator bench `comp_tran` gives a decision time at 0.1 LSB overdrive of 13.9 ns at tt,
+21.0 ns at ss_cold and 11.2 ns at ff_hot on the extracted comparator, with no wrong decision, and
+the `model` bench runs it for the model's decision time, loaded like `comp_noise` by two
+extracted arrays. The schematic decided in 7.55, 9.71 and 6.06 ns. The wiring of the drawn
+latch doubles the time and raises the energy of a decision from 579 to 898 fJ at ff_hot, both
+within their budgets of 50 ns and about 960 fJ (Layout, Comparator).
+
+Each drawn leaf has its own configuration, and each ends in SIGNOFF PASS in `.ci/run`: DRC clean
+in Magic and in the kit's KLayout deck, LVS matched, and its one row on the extracted block.
+
+| block | row | limit | tt | ss_cold | ff_hot | area |
+|---|---|---|---|---|---|---|
+| `cdac_half` | binary_ratio, worst bit's departure from its binary weight | at most 0.1 unit | 0.0024 | 0.0020 | 0.0028 | 34,013 um2 |
+| `comparator` | offset_sigma, input-referred offset over 20 fixed-seed mismatch samples | at most 3 mV | 1.73 mV | | | 1,141.6 um2 |
+| `comparator` | decision_time (stretch), 0.1 LSB overdrive | at most 50 ns | | 21.1 ns | | |
+| `dac_switch` | on_resistance, worse of VREFP and VREFN | at most 19 kOhm | 4.90 kOhm | 5.73 kOhm | 4.10 kOhm | 25.0 um2 |
+| `tgate` | on_resistance, worst from 0 to 1.5 V | at most 65 kOhm | 4.33 kOhm | 16.8 kOhm | 2.91 kOhm | 13.0 um2 |
+| `top_reset` | leakage, plates 0.1 V from VDD and VSS | at most 0.5 nA | 0.0036 nA | 0.0029 nA | 0.074 nA | 53.8 um2 |
+
+The limits of the leaves' rows are the project's own, each derived in its configuration from the
+converter's settling, tracking, offset and leakage budgets. The wire-load estimates in
+spice/wireloads.spice cover only the routes between the blocks. None of them stood for wiring
+inside a leaf, so none was removed when the leaves were drawn.
 
 The control synthesises to 298 kit cells, within its budget of 300, and the flow brings it to
 378. Each flow corner is timed in its own OpenROAD session, on wires extracted with the kit's
 maximum RC rules at slow and its minimum RC rules at fast. cmp_clk is a generated clock on its
-port, the comparator decision is timed from it with 59.71 ns (9.71 ns of decision time at ss_cold
-and 50 ns for the SR latch and wiring), and the code outputs must reach the DAC 350 ns before
+port, the comparator decision is timed from it with 71.11 ns (21.11 ns of decision time at ss_cold
+on the drawn comparator and 50 ns for the SR latch and wiring), and the code outputs must reach the DAC 350 ns before
 cmp_clk rises. The worst setup slack, 47.92 ns at slow, is the path from the falling-edge track
 register to TRK. The worst hold slack, 0.285 ns at fast, is the CMP_OUT register holding its value
 through its own load multiplexer. No timing endpoint is left unconstrained. The output delay on
@@ -167,7 +188,7 @@ takes 26 minutes 38 seconds (see Run time).
 
 | document | contents |
 |---|---|
-| doc/layout.md | placement, routing, sign-off and extracted capacitance of the drawn array |
+| doc/layout.md | placement, matching, routing, sign-off and parasitics of the drawn blocks |
 | doc/crossings.md | the blocks' shortest benches at the crossings of the operating range |
 | doc/review_runs.md | one-off runs for the design review: older MIM mismatch figure (R1), unbalanced comparator (R3) |
 | doc/views.md | the two views of the control compared cycle by cycle, the frame length under two solver settings, the input-step sweep, the full-scale steps into a windowed frame and the far forced code |

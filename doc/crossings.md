@@ -13,15 +13,18 @@ outside CI, before the corners count as closed.
 | `ss_cold_rc_low` | ss | 1.62 V | -40 C | low |
 | `ff_hot_rc_high` | ff | 1.98 V | 125 C | high |
 
-The corners are defined in `crossings/ashkip_crossings.toml`, which includes
-`signoff/ashkip.toml` for its cells, benches and locked rows and adds rows for the plan's
-budgets. It lies outside `signoff/`, so CI never runs it. `make crossings` runs `comp_tran`,
-`comp_noise`, `dnl` and `dc` at all four crossings through `scripts/crossings.sh`, which fails
-when signoff misses a row or a run gives no figure. The `dnl` bench runs its nominal sample only
+The corners are defined in `crossings/corners.toml`. `crossings/ashkip_crossings.toml` includes
+them with `signoff/ashkip.toml` for its cells, benches and locked rows and adds rows for the
+plan's budgets, and `crossings/LEAF.toml` includes them with a drawn leaf's own configuration.
+These files lie outside `signoff/`, so CI never runs them. `make crossings` runs `comp_tran`,
+`comp_noise`, `dnl` and `dc` and each drawn leaf's own bench at all four crossings through
+`scripts/crossings.sh`, which fails when signoff misses a row or a run gives no figure. The `dnl` bench runs its nominal sample only
 (`--samples 0`), without mismatch. One bench alone is run with `scripts/crossings.sh BENCH`, and
 one crossing with
 
     signoff sim crossings/ashkip_crossings.toml BENCH --corner CROSSING --samples 0 --out build/crossings/BENCH
+
+and a leaf's bench alone with `scripts/crossings.sh LEAF:BENCH`.
 
 ## Results
 
@@ -79,3 +82,47 @@ as it does at the locked corners (0.032 LSB at tt, 0.033 at ss_cold and 0.034 at
 
 The three benches took 41 s (`comp_tran`), 52 s (`comp_noise`) and 215 s (`dnl`) of CPU for
 all four crossings, one thread a run, with the machine shared.
+
+## Drawn leaves
+
+Each drawn leaf's own bench ran at the four crossings on its extracted layout, through
+`scripts/crossings.sh LEAF:BENCH` (comparator:decision, dac_switch:ron, tgate:track,
+top_reset:leak). The comparator's offset row has mismatch samples only, so at the crossings the
+comparator runs its decision-time bench. `comp_tran` and `comp_noise` of the converter were run
+again at the same time, on the extracted comparator.
+
+| crossing | leaf | figure | value | limit |
+|---|---|---|---|---|
+| `ss_cold_vdd_high` | `comparator` | decision time at 0.1 LSB overdrive | 13.6 ns | budget 50 ns |
+| `ff_hot_vdd_low` | `comparator` | decision time at 0.1 LSB overdrive | 14.9 ns | budget 50 ns |
+| `ss_cold_rc_low` | `comparator` | decision time at 0.1 LSB overdrive | 21.1 ns | budget 50 ns |
+| `ff_hot_rc_high` | `comparator` | decision time at 0.1 LSB overdrive | 11.3 ns | budget 50 ns |
+| `ss_cold_vdd_high` | `dac_switch` | on-resistance, worse of VREFP and VREFN | 6.32 kOhm | at most 19 kOhm |
+| `ff_hot_vdd_low` | `dac_switch` | on-resistance, worse of VREFP and VREFN | 3.92 kOhm | at most 19 kOhm |
+| `ss_cold_rc_low` | `dac_switch` | on-resistance, worse of VREFP and VREFN | 5.73 kOhm | at most 19 kOhm |
+| `ff_hot_rc_high` | `dac_switch` | on-resistance, worse of VREFP and VREFN | 4.10 kOhm | at most 19 kOhm |
+| `ss_cold_vdd_high` | `tgate` | worst on-resistance, 0 to 1.5 V | 4.60 kOhm | at most 65 kOhm |
+| `ff_hot_vdd_low` | `tgate` | worst on-resistance, 0 to 1.5 V | 4.26 kOhm | at most 65 kOhm |
+| `ss_cold_rc_low` | `tgate` | worst on-resistance, 0 to 1.5 V | 16.8 kOhm | at most 65 kOhm |
+| `ff_hot_rc_high` | `tgate` | worst on-resistance, 0 to 1.5 V | 2.91 kOhm | at most 65 kOhm |
+| `ss_cold_vdd_high` | `top_reset` | leakage, plates 0.1 V from the rails | 0.0046 nA | at most 0.5 nA |
+| `ff_hot_vdd_low` | `top_reset` | leakage, plates 0.1 V from the rails | 0.069 nA | at most 0.5 nA |
+| `ss_cold_rc_low` | `top_reset` | leakage, plates 0.1 V from the rails | 0.0029 nA | at most 0.5 nA |
+| `ff_hot_rc_high` | `top_reset` | leakage, plates 0.1 V from the rails | 0.074 nA | at most 0.5 nA |
+
+The settling of a switch's 32-unit load to 0.1 LSB took at most 124 ns of the 400 ns half
+(`ss_cold_vdd_high`), and the tracking error after 1.2 us stayed below 4e-5 LSB. No comparator
+decision at 0.1 LSB was wrong.
+
+| crossing | bench, extracted comparator | decision time | energy a decision | noise, .noise estimate |
+|---|---|---|---|---|
+| `ss_cold_vdd_high` | `comp_tran`, `comp_noise` | 13.5 ns | 720.8 fJ | 0.187 mV rms |
+| `ff_hot_vdd_low` | `comp_tran`, `comp_noise` | 14.8 ns | 618.4 fJ | 0.297 mV rms |
+| `ss_cold_rc_low` | `comp_tran`, `comp_noise` | 21.0 ns | 497.9 fJ | 0.181 mV rms |
+| `ff_hot_rc_high` | `comp_tran`, `comp_noise` | 11.2 ns | 898.4 fJ | 0.310 mV rms |
+
+The drawn comparator decides about twice as slowly as its schematic (21.0 against 9.71 ns at
+`ss_cold_rc_low`) and takes up to 898 fJ a decision against 579 fJ, because of the wiring on its
+integrating and latch nodes (Layout, Comparator, Parasitics). Both stay inside their budgets. The
+`dnl` and `dc` rows above were not run again with the drawn leaves.
+

@@ -135,38 +135,39 @@ VCM = 0.75 V, CLK at 1.248 MHz and a 1 kOhm source on each input. The corners ar
 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V,
 125 C, low resistance and capacitance). Min and max are the least and greatest over the three
 corners, and typ is tt. Every figure comes from `signoff run signoff/ashkip.toml` through
-`.ci/run` unless the run column says otherwise. The array is the extracted layout in every run,
-and the other blocks are schematics. Model figures come from the real-number model, whose
+`.ci/run` unless the run column says otherwise. Every leaf cell of the core (the array, the
+comparator, the reference and sampling switches and the top-plate reset) is the extracted layout
+in every run, and the routes between them are estimated. Model figures come from the real-number model, whose
 parameters the same run took from the blocks at that corner.
 
 | parameter | conditions | min | typ | max | limit | from | run |
 |---|---|---|---|---|---|---|---|
 | resolution | | | 10 bit | | | | |
 | conversion rate | 12 CLK cycles a conversion | | 104 kS/s | | | | |
-| SNDR | -0.5 dBFS, 1028.3 Hz, reduced switching | 60.77 dB (ff_hot) | 61.07 dB | 61.26 dB (ss_cold) | at least 56 dB at ss_cold | model | `model` |
-| SFDR | same record | 83.43 dB (ss_cold) | 84.22 dB | 85.41 dB (ff_hot) | at least 70 dB (stretch) | model | `model` |
-| ENOB | same record | 9.802 bit (ff_hot) | 9.852 bit | 9.884 bit (ss_cold) | | model | `model` |
-| ENOB at 125 C | same record, each corner's process and supply | 9.802 bit (ff_hot) | 9.817 bit | 9.823 bit (ss_cold) | at least 9.3 bit (stretch) | model | `model` |
-| DNL, code histogram | ramp, 16 conversions a code, every code | | 0.25 LSB | 0.31 LSB (ff_hot) | | model | `model` |
-| INL, code histogram | same ramp, end points | | 0.19 LSB | 0.25 LSB (ff_hot) | | model | `model` |
+| SNDR | -0.5 dBFS, 1028.3 Hz, reduced switching | 60.88 dB (ff_hot) | 61.13 dB | 61.28 dB (ss_cold) | at least 56 dB at ss_cold | model | `model` |
+| SFDR | same record | 83.19 dB (ss_cold) | 83.40 dB | 84.68 dB (ff_hot) | at least 70 dB (stretch) | model | `model` |
+| ENOB | same record | 9.821 bit (ff_hot) | 9.863 bit | 9.888 bit (ss_cold) | | model | `model` |
+| ENOB at 125 C | same record, each corner's process and supply | 9.821 bit (ff_hot) | 9.824 bit | 9.838 bit (ss_cold) | at least 9.3 bit (stretch) | model | `model` |
+| DNL, code histogram | ramp, 16 conversions a code, every code | 0.19 LSB (ss_cold) | 0.25 LSB | 0.31 LSB (ff_hot) | | model | `model` |
+| INL, code histogram | same ramp, end points | 0.13 LSB (ss_cold) | 0.19 LSB | 0.19 LSB | | model | `model` |
 | missing codes | same ramp | | 0 | 0 | | model | `model` |
 | DC code error | codes 5, 301, 722 and 1018, full and windowed | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | transistors | `dc` |
 | conversion code error | sine near the window limit, step beyond the window and back | 1 LSB | 1 LSB | 1 LSB | at most 2 LSB | transistors | `conv` |
 | code error with QUIET high | slow ramp with narrow frames, step beyond the narrow window | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB (project) | transistors | `quiet` |
 | unresolved comparator decisions | every evaluation of `dc`, `conv` and `dacforce` | 0 | 0 | 0 | 0 (project) | transistors | `dc`, `conv`, `dacforce` |
-| DNL at the major carries | 20 fixed-seed mismatch samples, untrimmed | | | 0.119 LSB (tt) | at most 0.8 LSB | transistors | `dnl` |
-| DAC-force flip error | carries 128, 256, 512, 768, common offset removed | 0.053 LSB (ff_hot) | 0.056 LSB | 0.061 LSB (ss_cold) | at most 1 LSB | transistors | `dacforce` |
-| comparator input-referred noise | .noise estimate at the evaluation operating point, inputs loaded by the extracted arrays | 0.189 mV (ss_cold) | 0.257 mV | 0.348 mV (ff_hot) | at most 0.8 mV rms | transistors | `comp_noise` |
-| comparator decision time | 0.1 LSB overdrive | 6.06 ns (ff_hot) | 7.55 ns | 9.71 ns (ss_cold) | | transistors | `comp_tran` in `model` |
+| DNL at the major carries | 20 fixed-seed mismatch samples, untrimmed | | | 0.118 LSB (tt) | at most 0.8 LSB | transistors | `dnl` |
+| DAC-force flip error | carries 128, 256, 512, 768, common offset removed | 0.053 LSB (ff_hot) | 0.057 LSB | 0.061 LSB (ss_cold) | at most 1 LSB | transistors | `dacforce` |
+| comparator input-referred noise | .noise estimate at the evaluation operating point, inputs loaded by the extracted arrays | 0.180 mV (ss_cold) | 0.230 mV | 0.311 mV (ff_hot) | at most 0.8 mV rms | transistors | `comp_noise` |
+| comparator decision time | 0.1 LSB overdrive | 11.2 ns (ff_hot) | 13.9 ns | 21.0 ns (ss_cold) | | transistors | `comp_tran` in `model` |
 | total power | 104 kS/s, reference charge included | | 8.42 uW | | at most 20 uW | transistors | `power` |
 | comparator energy ratio | windowed over full conversion, code 411 | | 0.570 | | at most 0.70 | transistors | `power` |
-| comparator energy ratio | windowed over full conversion, mean over the `conv` sine | | 0.579 | | at most 0.70 (project) | transistors | `conv` |
-| comparator energy ratio | narrow over full conversion | | 0.405 | | at most 0.45 (project) | transistors | `quiet` |
-| narrow conversions | specification's sine with QUIET high, of 4,096 windowed | 305 | 305 | 307 (ff_hot) | at least 100 (project) | model | `model` |
-| SNDR change with QUIET high | same sine, against QUIET low | 0.004 dB (ff_hot) | 0.037 dB | 0.037 dB (tt) | at most 0.2 dB (project) | model | `model` |
+| comparator energy ratio | windowed over full conversion, mean over the `conv` sine | | 0.593 | | at most 0.70 (project) | transistors | `conv` |
+| comparator energy ratio | narrow over full conversion | | 0.407 | | at most 0.45 (project) | transistors | `quiet` |
+| narrow conversions | specification's sine with QUIET high, of 4,096 windowed | 301 (ss_cold) | 305 | 306 (ff_hot) | at least 100 (project) | model | `model` |
+| SNDR change with QUIET high | same sine, against QUIET low | 0.015 dB (ss_cold) | 0.060 dB | 0.060 dB (tt) | at most 0.2 dB (project) | model | `model` |
 | model against transistors | worst code difference on the `dc` inputs | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | both | `model_dc` |
-| model against transistors, trials | rms of the top-plate difference less the transistors', over the comparator noise | 1.252 (tt) | 1.252 | 1.320 (ff_hot) | at most 1.6 (project) | both | `model_dc` |
-| model against transistors, settling | the model's settling residue less the transistors', 256 LSB step | 0.0003 LSB (ss_cold) | 0.010 LSB | 0.017 LSB (ff_hot) | at most 0.1 LSB (project) | both | `model_dc` |
+| model against transistors, trials | rms of the top-plate difference less the transistors', over the comparator noise | 1.053 (ff_hot) | 1.158 | 1.225 (ss_cold) | at most 1.6 (project) | both | `model_dc` |
+| model against transistors, settling | the model's settling residue less the transistors', 256 LSB step | 0.006 LSB (ss_cold) | 0.009 LSB | 0.012 LSB (ff_hot) | at most 0.1 LSB (project) | both | `model_dc` |
 
 The 1 LSB errors of `conv` are inputs just above a code transition, by 0.10 and 0.04 LSB at every
 corner, and by 0.20 LSB for one windowed input at ss_cold.
@@ -203,7 +204,7 @@ at both corners.
 Each corner is timed in its own OpenROAD session, on wires extracted with the kit's maximum RC
 rules at slow and its minimum RC rules at fast. CMP_CLK is a generated clock on its port, rising
 at the falling edge of CLK. The decision at CMP is timed from the CMP_CLK edge at the port and
-must reach the control within 59.71 ns, the comparator's 9.71 ns decision time at 0.1 LSB
+must reach the control within 71.11 ns, the drawn comparator's 21.11 ns decision time at 0.1 LSB
 overdrive at ss_cold and 50 ns for its SR latch and wiring. CODE[9:0] must reach the DAC 350 ns
 before CMP_CLK rises, which leaves the DAC its settling time. QUIET is timed like FULL, and OVR
 and NARROW like WIN.
@@ -300,16 +301,17 @@ through the model at the same corner and compares the codes. It also compares th
 the transistors at each of its 84 trials. V(TOPN) - V(TOPP) of the transistors, read 2 ns ahead
 of each rising edge of the comparator clock, is set against the model's top-plate difference at
 that trial. The rms of the model's comparator input (offset left out) less the transistors'
-value, over the .noise estimate, reads 1.25 to 1.32, and 2.23 to 2.24 with the model's comparator
-noise doubled. The model's settling residue less the transistors', fitted over the trials that
-follow a DAC step, reads at most 0.02 LSB on a 256 LSB step, and 0.23 to 0.26 LSB with ten times
-the residue.
+value, over the .noise estimate, reads 1.05 to 1.23. The model's settling residue less the
+transistors', fitted over the trials that follow a DAC step, reads at most 0.012 LSB on a 256 LSB
+step. Both checks were shown to fail on the schematic leaves, with the trial ratio at 2.23 to
+2.24 when the model's comparator noise was doubled and the settling figure at 0.23 to 0.26 LSB
+with ten times the residue; these two runs were not repeated on the drawn leaves.
 
-The model also carries the specification's sine with QUIET high, which goes narrow in 305 to 307
+The model also carries the specification's sine with QUIET high, which goes narrow in 301 to 306
 of its 4,096 windowed conversions, near the peaks, none with OVR, and its SNDR moves by at most
-0.04 dB. A -20 dBFS sine at 49.98 Hz goes narrow in every windowed conversion, and takes 7
+0.06 dB. A -20 dBFS sine at 49.98 Hz goes narrow in every windowed conversion, and takes 7
 comparator decisions a conversion with QUIET high against 8 with QUIET low, at the same SNDR
-within 0.02 dB (41.4 dB at tt).
+within 0.04 dB (41.5 dB at tt).
 
 ## Typical performance
 

@@ -308,3 +308,17 @@ runs of the schematic at tt unless a line says otherwise.
   comparator is idle, to that of the next frame (`comp_energy.evaluation_bounds`) in the `power`,
   `conv` and `quiet` benches. The two `power` records above then read 0.5706 and 0.5717. Supply
   totals keep the frame starts.
+
+## power: a windowed frame without EOC in the transistor view
+
+- Seen: with every leaf drawn, the `power` bench at tt in CI gave one EOC, after the full frame,
+  and none after the windowed frame, although both frames were 12 cycles long, so its post
+  refused the record (WIN 0 and 0 where 0 and 1 were due). The same deck repeated the record
+  exactly in a one-off run.
+- Cause: not traced in the record. The transistor view of the control runs with a 10 ns step
+  ceiling, under which a kit flip-flop has jumped state at a clock edge before (a counter
+  flip-flop raced through at a clock edge), and the drawn leaves changed the time steps.
+- Fix: the `power` deck has a source whose only purpose is breakpoints 1 to 0.6 ns ahead of every
+  CLK edge, so that no long step ends on a clock edge. The one-off run with it gave both EOCs and
+  WIN 0 and 1, in 1,048 s against 1,020 s without it (both at tt, side by side through
+  `signoff sim`).

@@ -272,7 +272,8 @@ the extracted netlist.
 
 ### Sign-off
 
-`signoff run signoff/comparator.toml -j 2` ends in SIGNOFF PASS in 3 min 19 s.
+`signoff run signoff/comparator.toml` ends in SIGNOFF PASS. In `.ci/run` its spec check took 131 s and
+its planted fault 141 s, beside the converter's own run.
 
 | check | result |
 |---|---|
