@@ -40,8 +40,8 @@ which is not built yet.
        5 seconds) on a clean clone before the co-simulated benches dropped ``xtrtol=7`` (R16)
        and gained the checks of R19 and R20 and the ``quiet`` bench, then 2,445 s. With the
        co-simulated outputs loaded by the flip-flops' input capacitance and trapezoidal
-       integration it is 1,598 s (26 minutes 38 seconds), and the ``power`` bench is the
-       longest run.
+       integration it was 1,598 s (26 minutes 38 seconds). With every leaf drawn and extracted
+       it is 2,105 s (35 minutes 5 seconds), bound by CPU, over the aim of 30 minutes. Open.
    * - R3
      - A threshold bracketed at 2 LSB is lost to a 3 mV comparator offset in most 20-sample runs.
      - a bench can't measure
@@ -204,9 +204,12 @@ which is not built yet.
      - misleads
      - A project row, comp_energy_sine, takes the ratio from VDDA of the co-simulated ``conv``
        run at tt, the mean windowed frame over the mean full frame, with the step frames left
-       out. A fit over its frames gives about 0.36 pJ an evaluation and 0.056 pJ a change of the
-       SR latch, which accounts for 0.568 at code 411.
-     - comp_energy_sine in ``signoff run``, 0.579 at tt (``conv``).
+       out. A fit over its frames on the schematic comparator gave about 0.36 pJ an evaluation
+       and 0.056 pJ a change of the SR latch, which accounts for 0.568 at code 411. Each frame's
+       comparator energy now runs from its cycle 1 to the next frame's (Design failures,
+       Comparator energy: frames bounded at their starts).
+     - comp_energy_sine in ``signoff run``, 0.593 at tt (``conv``), with comp_energy 0.575
+       (``power``), both on the drawn comparator.
    * - R20
      - Flip points and carry DNL never use a decision, and the model comparison cannot see the
        model's non-ideal parameters, because it compares mid-code inputs.

@@ -49,8 +49,8 @@ The specification's rows:
 | dac_force | worst flip error at the major carries from the DAC thresholds, common offset removed | at most 1 LSB | 0.057 LSB | 0.061 LSB | 0.053 LSB | transistors | `dacforce` |
 | dnl_carries | worst DNL at the four major carries, 20 fixed-seed mismatch samples | at most 0.8 LSB | 0.118 LSB | | | transistors | `dnl` |
 | comp_noise | comparator input-referred noise, .noise estimate, loaded by the extracted array | at most 0.8 mV rms | 0.230 mV | 0.180 mV | 0.311 mV | transistors | `comp_noise` |
-| power | total power at 104 kS/s, reference charge included | at most 20 uW | 8.42 uW | | | transistors | `power` |
-| comp_energy | comparator energy of a windowed conversion over a full one, code 411 | at most 0.70 | 0.570 | | | transistors | `power` |
+| power | total power at 104 kS/s, reference charge included | at most 20 uW | 8.73 uW | | | transistors | `power` |
+| comp_energy | comparator energy of a windowed conversion over a full one, code 411 | at most 0.70 | 0.575 | | | transistors | `power` |
 | model_match | worst code difference between the model and the transistors on the `dc` inputs | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | both | `model_dc` |
 | logic_bench, logic_compared | failed comparisons of the logic bench, and conversions compared | 0, at least 1000 | 0, 6094 | | | RTL and model | `logic` |
 | logic_reset | outputs unknown after reset, gate netlist | 0 | 0 | | | gates | `logic` |
@@ -101,11 +101,14 @@ The `quiet` bench raises QUIET from reset and converts a ramp of 1 LSB a frame, 
 mid-code, so the frames run full, 6-bit, full, narrow, full, narrow and full. A +24 LSB step
 lands before the second narrow frame samples, which must read the window's upper edge with OVR,
 and the full frame after it must read the step exactly. The narrow frames evaluate the
-comparator 4 times against 10, and take 0.405 of a full frame's VDDA energy at tt. The sine
-record of `conv` gives a windowed-over-full ratio of 0.579. At code 411 (`power`) the full
+comparator 4 times against 10, and take 0.407 of a full frame's VDDA energy at tt. The sine
+record of `conv` gives a windowed-over-full ratio of 0.593. At code 411 (`power`) the full
 frame's decisions change the SR latch five times and the windowed frame's once, which is why
-comp_energy reads 0.570 there, below the 0.6 that gating alone gives. A fit over the frames of
-`conv` gives about 0.36 pJ an evaluation and 0.056 pJ a change of the SR latch. On the sine the
+comp_energy reads 0.575 there, below the 0.6 that gating alone gives. Each frame's comparator
+energy runs from its cycle 1 to the next frame's, because the evaluation of its cycle 11 ends in
+the next frame's cycle 0 (Design failures, Comparator energy: frames bounded at their starts). A
+fit over the frames of `conv` on the schematic comparator, with the frames bounded at their
+starts, gave about 0.36 pJ an evaluation and 0.056 pJ a change of the SR latch. On the sine the
 windowed codes lie near the top of their windows and change the latch once or twice, against
 4.3 times in the full frames.
 
@@ -127,8 +130,10 @@ The windowed result saturates with OVR and the next full code is exact, but the 
 datasheet states the condition: a step of more than about 730 LSB between consecutive samples
 with the window on.
 
-Of the 8.42 uW, the references take 5.78 uW, the control and switch drivers on VDDD 2.31 uW and
-the comparator on VDDA 0.33 uW. VDDD rose from 2.09 uW with the quiet logic, 52 more cells whose
+Of the 8.73 uW, the references take 5.80 uW, the control and switch drivers on VDDD 2.43 uW and
+the comparator on VDDA 0.51 uW. With the schematic leaves the total was 8.42 uW (5.78, 2.31 and
+0.33 uW). The drawn comparator's wiring raised VDDA by half, and the switches' extracted gate
+wiring VDDD by 0.12 uW. VDDD had risen from 2.09 uW with the quiet logic, 52 more cells whose
 distance register and history are clocked in every frame, although QUIET is low in the `power`
 bench. The reference share is over its budget of 5 uW (Ashkip
 architecture, Blocks and budgets), because the drawn array's bottom wiring carries more
@@ -181,8 +186,8 @@ cmp_clk is recorded but not timed, because OpenSTA forms no data path to a clock
 
 The datasheet (doc/datasheet.md) gives every figure with its conditions.
 
-Every row of the specification and every project row is met, and signoff/pending is empty. CI
-takes 26 minutes 38 seconds (see Run time).
+Every row of the specification and every project row is met, and signoff/pending is empty. The
+CI wall time of 35 minutes 5 seconds is over the aim of 30 minutes (see Run time).
 
 ## Further records
 
@@ -266,46 +271,49 @@ that the tools are there and runs `make test`.
 
 ## Run time
 
-`.ci/run` took 1,598 s (26 minutes 38 seconds) of wall time on a clean clone with an empty HOME on
-8 cores. Nothing else ran on the machine, apart from about two minutes of small one-off block runs
-on up to three cores while pytest ran. The first 2.3 minutes install the Python packages, build
-the netlists, the control and the array and run pytest on 8 workers (124 s). The two sign-off
-configurations then run side by side, and `signoff run signoff/ashkip.toml` sets the time: its
-spec check took 1,336 s and its planted faults 135 s. The times below are wall times of that run,
-taken from the files of each run folder.
+`.ci/run` took 2,105 s (35 minutes 5 seconds) of wall time on a clean clone with an empty HOME on
+8 cores, with nothing else running on the machine. This is over the aim of 30 minutes. The first
+2.3 minutes install the Python packages, build the netlists, the control and the five layouts
+and run pytest on 8 workers (124 s). The six sign-off configurations then run side by side, and
+`signoff run signoff/ashkip.toml` sets the time: its spec check took 1,823 s and its planted
+faults 153 s. The comparator's configuration took 144 s for its 20 mismatch samples and 135 s for
+its planted fault beside it, and the other leaves a few seconds each. The times below are wall
+times of that run, taken from the files of each run folder.
 
 | bench | runs | frames a run | wall time a run | started |
 |---|---|---|---|---|
-| `power` (transistor view) | 1 | 2 | 1,072 s | 263 s |
-| `dacforce` (co-simulated, two parts) | 3 | 9, then 2 x 4 at once | 548 to 592 s | 265 to 275 s |
-| `conv` (co-simulated) | 3 | 13 | 532 to 553 s | 463 to 510 s |
-| `model_dc` (co-simulated, then the model) | 3 | 10 | 423 to 532 s | 555 to 864 s |
-| `dc` (co-simulated) | 3 | 10 | 322 to 382 s | 0 s |
-| `quiet` (co-simulated) | 3 | 7 | 206 to 251 s | 1,016 to 1,033 s |
-| `model` (block runs, then the model) | 6 | | 128 to 148 s | 0 to 426 s |
-| `dnl` (core alone, mismatch) | 20 | 2 | 49 to 72 s | 0 to 220 s |
-| `flow` (OpenROAD, 2 threads) | 1 | | 146 s | 886 s |
-| `comp_noise` | 3 | | 20 to 23 s | 235 to 255 s |
-| `logic` (Icarus) | 1 | | 21 s | 865 s |
+| `power` (transistor view) | 1 | 2 | 1,210 s | 483 s |
+| `dacforce` (co-simulated, two parts) | 3 | 9, then 2 x 4 at once | 668 to 798 s | 492 to 513 s |
+| `conv` (co-simulated) | 3 | 13 | 650 to 691 s | 705 to 727 s |
+| `model_dc` (co-simulated, then the model) | 3 | 10 | 564 to 656 s | 826 to 1,255 s |
+| `dc` (co-simulated) | 3 | 10 | 560 to 579 s | 0 s |
+| `quiet` (co-simulated) | 3 | 7 | 301 to 337 s | 1,356 to 1,417 s |
+| `model` (block runs, then the model) | 6 | | 144 to 313 s | 0 to 661 s |
+| `dnl` (core alone, mismatch) | 20 | 2 | 55 to 226 s | 1 to 461 s |
+| `flow` (OpenROAD, 2 threads) | 1 | | 136 s | 1,328 s |
+| `comp_noise` | 3 | | 21 to 22 s | 462 to 469 s |
+| `logic` (Icarus) | 1 | | 17 s | 1,311 s |
 
-The `power` bench, whose control is the gate netlist at transistor level, is now the longest run
-and ends the spec check. The co-simulated benches take about half the time they did, for two
-reasons. Their outputs are loaded with the kit flip-flop's input capacitance (D 1.678 fF, CLK
-1.794 fF, from its Liberty file) in place of 15 flip-flops at transistor level. In these decks the
-flip-flops hung on kit buffers behind the d_cosim output bridge and changed no figure, but they
-cost half the run time: a one-off `dc` run at ff_hot took 209 s of CPU without them against
-400 s with them, with the same codes and decisions. `power` and the view comparisons keep the
-flip-flops, because there the control's own output gates drive them on VDDD. The co-simulated
-decks also integrate with the trapezoidal rule in place of Gear's. One-off runs at ff_hot, each
-alone on the machine, took 12 % less CPU on `dc` (400 s against 454 s) and 16 % less on `conv`
-(472 s against 562 s), with the same codes, decisions and unresolved count (0). These one-off
-runs were copies of the CI run folders with the one line changed, run with ngspice directly.
+The run is bound by CPU again. With the schematic leaves CI took 1,598 s, with the spec check at
+1,336 s. Drawing the leaves made every transistor bench slower: `dc` took 560 to 579 s against
+322 to 382 s, and the `dnl` samples up to 226 s against 72 s. The 20 `dnl` samples then hold
+back the start of `power`, the longest single run, to 483 s. The co-simulated outputs are loaded
+with the kit flip-flop's input capacitance (D 1.678 fF, CLK 1.794 fF, from its Liberty file) in
+place of 15 flip-flops at transistor level. In these decks the flip-flops hung on kit buffers
+behind the d_cosim output bridge and changed no figure, but they cost half the run time: a
+one-off `dc` run at ff_hot took 209 s of CPU without them against 400 s with them, with the same
+codes and decisions. `power` and the view comparisons keep the flip-flops, because there the
+control's own output gates drive them on VDDD. The co-simulated decks also integrate with the
+trapezoidal rule in place of Gear's. One-off runs at ff_hot, each alone on the machine, took 12 %
+less CPU on `dc` (400 s against 454 s) and 16 % less on `conv` (472 s against 562 s), with the
+same codes, decisions and unresolved count (0). These one-off runs were copies of the CI run
+folders with the one line changed, run with ngspice directly.
 
 All co-simulated decks keep ngspice's own truncation tolerance for XSPICE devices, because
 `set xtrtol=7` left comparator decisions unresolved at ff_hot (Design review, R16), and a CI run
 with `set xtrtol=3` failed conv_unresolved and dacforce_decided at ff_hot (Design failures,
-Co-simulated decks: xtrtol 3 misjudged decisions at ff_hot). The previous version, with Gear and
-the flip-flop loads, took 2,445 s.
+Co-simulated decks: xtrtol 3 misjudged decisions at ff_hot). With Gear and the flip-flop loads,
+and the schematic leaves, CI had taken 2,445 s.
 
 In the transistor view of the control a frame takes about 400 s of CPU at tt, and the view takes
 about 28 s from the start of ngspice to the first clock edge, measured on a 0.41 us run of the

@@ -159,8 +159,8 @@ parameters the same run took from the blocks at that corner.
 | DAC-force flip error | carries 128, 256, 512, 768, common offset removed | 0.053 LSB (ff_hot) | 0.057 LSB | 0.061 LSB (ss_cold) | at most 1 LSB | transistors | `dacforce` |
 | comparator input-referred noise | .noise estimate at the evaluation operating point, inputs loaded by the extracted arrays | 0.180 mV (ss_cold) | 0.230 mV | 0.311 mV (ff_hot) | at most 0.8 mV rms | transistors | `comp_noise` |
 | comparator decision time | 0.1 LSB overdrive | 11.2 ns (ff_hot) | 13.9 ns | 21.0 ns (ss_cold) | | transistors | `comp_tran` in `model` |
-| total power | 104 kS/s, reference charge included | | 8.42 uW | | at most 20 uW | transistors | `power` |
-| comparator energy ratio | windowed over full conversion, code 411 | | 0.570 | | at most 0.70 | transistors | `power` |
+| total power | 104 kS/s, reference charge included | | 8.73 uW | | at most 20 uW | transistors | `power` |
+| comparator energy ratio | windowed over full conversion, code 411 | | 0.575 | | at most 0.70 | transistors | `power` |
 | comparator energy ratio | windowed over full conversion, mean over the `conv` sine | | 0.593 | | at most 0.70 (project) | transistors | `conv` |
 | comparator energy ratio | narrow over full conversion | | 0.407 | | at most 0.45 (project) | transistors | `quiet` |
 | narrow conversions | specification's sine with QUIET high, of 4,096 windowed | 301 (ss_cold) | 305 | 306 (ff_hot) | at least 100 (project) | model | `model` |
@@ -179,20 +179,23 @@ transistor view of the control (`power`).
 
 | supply | power | contents |
 |---|---|---|
-| VREFP, VREFN | 5.78 uW | charge of the array bottom plates and their wiring |
-| VDDD | 2.31 uW | control logic and switch drivers |
-| VDDA | 0.33 uW | comparator and its clock buffer |
-| total | 8.42 uW | |
+| VREFP, VREFN | 5.80 uW | charge of the array bottom plates and their wiring |
+| VDDD | 2.43 uW | control logic and switch drivers |
+| VDDA | 0.51 uW | comparator and its clock buffer |
+| total | 8.73 uW | |
 
 VDDD was 2.09 uW before the quiet logic was added. Its 52 cells are clocked in every frame even
-with QUIET low, as in this measurement.
+with QUIET low, as in this measurement. With the schematic leaves VDDA took 0.33 uW and VDDD
+2.31 uW; the wiring of the drawn comparator and switches adds the rest.
 
-A windowed conversion takes 0.570 of a full conversion's comparator energy at code 411. Gating
-alone would give 0.6, because a windowed conversion evaluates the comparator 6 times against 10.
-Each evaluation costs about 0.36 pJ and each change of the SR latch's state about 0.056 pJ more
-(a fit over the frames of the `conv` run at tt). At code 411 the full frame changes the latch
-five times and the windowed frame once, hence about 0.57. Over the `conv` sine the ratio is 0.579 at
-tt. A narrow conversion evaluates 4 times and takes 0.405 of a full one (`quiet` at tt).
+A windowed conversion takes 0.575 of a full conversion's comparator energy at code 411, each
+frame's energy counted from its cycle 1 to the next frame's. Gating alone would give 0.6,
+because a windowed conversion evaluates the comparator 6 times against 10. On the schematic
+comparator each evaluation cost about 0.36 pJ and each change of the SR latch's state about
+0.056 pJ more (a fit over the frames of an earlier `conv` run at tt, bounded at the frame
+starts). At code 411 the full frame changes the latch five times and the windowed frame once,
+hence below 0.6. Over the `conv` sine the ratio is 0.593 at tt. A narrow conversion evaluates 4
+times and takes 0.407 of a full one (`quiet` at tt).
 
 ## Control timing
 
