@@ -113,24 +113,9 @@ if {![namespace exists ::magic]} {
 }
 
 # drawing
-proc um {value} {
-    return [format %.3fum $value]
-}
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-}
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-file mkdir $root/build/layout
-drc off
-cellname rename (UNNAMED) cdac_half
+source [file join [file dirname [file normalize [info script]]] common cell.tcl]
+begin_cell cdac_half
 
 # Offsets inside a site, from its lower left corner. Each bottom plate reaches down and up
 # towards the next row, 1.34 um short of that row's MIM and 0.4 um from its plate.
@@ -296,7 +281,4 @@ set stub_x [expr {($stub_column + [lsearch $order VSS]) * $pitch}]
 rect m1 [expr {$stub_x - 0.15}] [expr {$ring_low_y + 0.045}] [expr {$stub_x + 0.15}] $edge
 rect mcon [expr {$stub_x - 0.085}] [expr {$ring_low_y + 0.12}] [expr {$stub_x + 0.085}] [expr {$ring_low_y + 0.29}]
 
-select top cell
-gds write $root/build/layout/cdac_half.gds
-puts "wrote $root/build/layout/cdac_half.gds"
-quit -noprompt
+write_cell cdac_half

@@ -1,22 +1,5 @@
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-}
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-file mkdir $root/build/layout
-drc off
-cellname rename (UNNAMED) comparator
+source [file join [file dirname [file normalize [info script]]] common cell.tcl]
+begin_cell comparator
 
 # The cell is its own mirror image about x = 0 with every P net exchanged for its N net, because
 # Magic extracts coupling up to 8 um away and any difference between the two halves shows up as
@@ -388,7 +371,4 @@ foreach net {INTP INTN LATP LATN} {
     pin $net m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}]
 }
 
-select top cell
-gds write $root/build/layout/comparator.gds
-puts "wrote $root/build/layout/comparator.gds"
-quit -noprompt
+write_cell comparator

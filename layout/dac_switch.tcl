@@ -1,21 +1,5 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-file mkdir $root/build/layout
-drc off
-cellname rename (UNNAMED) dac_switch
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-}
+source [file join [file dirname [file normalize [info script]]] common cell.tcl]
+begin_cell dac_switch
 
 # diffusion contact column with its li, 0.08 past the cut at both ends
 proc diff_contact {type x y1 y2} {
@@ -184,7 +168,4 @@ pin BOT m1 [expr {$bot_p - 0.115}] [expr {$p_top - 0.6}] [expr {$bot_p + 0.115}]
 pin VSS m1 [expr {$width / 2 - 0.15}] 0.09 [expr {$width / 2 + 0.15}] 0.39
 pin VDD m1 [expr {$width / 2 - 0.15}] [expr {$height - 0.39}] [expr {$width / 2 + 0.15}] [expr {$height - 0.09}]
 
-select top cell
-gds write $root/build/layout/dac_switch.gds
-puts "wrote $root/build/layout/dac_switch.gds"
-quit -noprompt
+write_cell dac_switch

@@ -1,21 +1,5 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-file mkdir $root/build/layout
-drc off
-cellname rename (UNNAMED) tgate
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-}
+source [file join [file dirname [file normalize [info script]]] common cell.tcl]
+begin_cell tgate
 
 # diffusion contact column, its li, and met1 over both
 proc contact {type x y1 y2} {
@@ -104,7 +88,4 @@ for {set xc 0.41} {$xc + 0.41 < $width} {set xc [expr {$xc + 0.46}]} {
 pin VSS m1 [expr {$width / 2 - 0.15}] 0.09 [expr {$width / 2 + 0.15}] 0.39
 pin VDD m1 [expr {$width / 2 - 0.15}] [expr {$height - 0.39}] [expr {$width / 2 + 0.15}] [expr {$height - 0.09}]
 
-select top cell
-gds write $root/build/layout/tgate.gds
-puts "wrote $root/build/layout/tgate.gds"
-quit -noprompt
+write_cell tgate

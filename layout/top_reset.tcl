@@ -1,17 +1,3 @@
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-}
-
 # a shape and its mirror image about the axis
 proc pair {layer x1 y1 x2 y2} {
     global axis
@@ -19,10 +5,8 @@ proc pair {layer x1 y1 x2 y2} {
     rect $layer [expr {2 * $axis - $x2}] $y1 [expr {2 * $axis - $x1}] $y2
 }
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-file mkdir $root/build/layout
-drc off
-cellname rename (UNNAMED) top_reset
+source [file join [file dirname [file normalize [info script]]] common cell.tcl]
+begin_cell top_reset
 
 set axis 1.34
 
@@ -92,7 +76,4 @@ pin RSTB m1 1.165 12.825 1.515 13.115
 pin VSS m1 -0.2 -1.35 2.88 -0.94
 pin VDD m1 -0.2 13.54 2.88 13.95
 
-select top cell
-gds write $root/build/layout/top_reset.gds
-puts "wrote $root/build/layout/top_reset.gds"
-quit -noprompt
+write_cell top_reset

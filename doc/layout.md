@@ -2,7 +2,9 @@
 
 The capacitor array and the four other leaf cells of the core are drawn, each by a short Magic Tcl
 script in `layout/` that `make layout` runs into `build/layout/NAME.gds`. Every bench that holds a
-drawn block simulates its extracted netlist (Magic, capacitance only). The routes between the
+drawn block simulates its extracted netlist (Magic, capacitance only). The scripts share
+`layout/common/cell.tcl` for the rectangle and label procedures and for opening and writing a
+cell. The routes between the
 blocks are still the estimates in `spice/wireloads.spice`. Each block has its own configuration
 of kind analog, `signoff/NAME.toml`, with DRC in Magic and in the kit's KLayout deck, LVS through
 netgen and one row on the block alone. The pictures are the drawn GDS files, rendered by
