@@ -272,7 +272,9 @@ that the tools are there and runs `make test`.
 ## Run time
 
 `.ci/run` took 2,105 s (35 minutes 5 seconds) of wall time on a clean clone with an empty HOME on
-8 cores, with nothing else running on the machine. This is over the aim of 30 minutes. The first
+8 cores, with nothing else running on the machine. This is over the aim of 30 minutes. A second
+clean-clone run, after the layout scripts were given one shared file and drew the same GDS,
+took 1,977 s (32 minutes 57 seconds), also with SIGNOFF PASS in every configuration. The first
 2.3 minutes install the Python packages, build the netlists, the control and the five layouts
 and run pytest on 8 workers (124 s). The six sign-off configurations then run side by side, and
 `signoff run signoff/ashkip.toml` sets the time: its spec check took 1,823 s and its planted
