@@ -71,19 +71,22 @@ sim-gates: all
 step-sweep: all
 	bash scripts/step_sweep.sh
 
-# The configurations run side by side, because the array's own sign-off is mostly one core and
-# would otherwise follow the converter's on CI's critical path. Each log is printed whole.
+# pytest and the configurations run side by side, because the converter's sign-off holds CI's
+# critical path and the rest would only follow it. pytest's tests work in their own temporary
+# folders and write nothing under build/ that a sign-off reads. Each log is printed whole.
 test: all
-	python3 -m pytest -q -n 8 tests
 	@mkdir -p build/test
 	@status=0; pids=""; configs=""; \
+	python3 -m pytest -q -n 8 tests > build/test/pytest.log 2>&1 & pytest_pid=$$!; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config > build/test/$$name.log 2>&1 & \
 	  pids="$$pids $$!"; configs="$$configs $$name"; \
 	done; \
+	wait $$pytest_pid || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "== pytest"; cat build/test/pytest.log; \
 	for name in $$configs; do echo "== signoff run signoff/$$name.toml"; cat build/test/$$name.log; done; \
 	exit $$status
 

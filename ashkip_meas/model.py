@@ -58,11 +58,14 @@ def kit_cells(texts):
 def write_spiceinit(work):
     """The kit's compatibility mode, as in its own ngspice start-up file."""
     init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/spinit"
-    (work / ".spiceinit").write_text(init.read_text())
+    target = work / ".spiceinit"
+    # written once: an ngspice already started in the folder may be reading it
+    if not target.exists() or target.read_text() != init.read_text():
+        target.write_text(init.read_text())
 
 
-def run_deck(work, name, source, includes, expected):
-    """Run one block deck at the corner and return its figures."""
+def start_deck(work, name, source, includes):
+    """Write one block deck at the corner and start ngspice on it; returns what finish_deck takes."""
     body = Path(source).read_text().splitlines()
     lines = [f"{name} at {os.environ.get('SIGNOFF_CORNER', '')}"]
     lines += [f".include {path}" for path in includes]
@@ -72,14 +75,20 @@ def run_deck(work, name, source, includes, expected):
 
     log = work / f"{name}.log"
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=output,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=output,
+                                   stderr=subprocess.STDOUT)
+    return name, log, process
+
+
+def finish_deck(started, expected):
+    """Wait for a deck that start_deck started and return its figures."""
+    name, log, process = started
+    status = process.wait()
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.lower().startswith(("error:", "fatal"))]
     errors = [line for line in errors if "measure limited" not in line]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {log}: "
-                         + "; ".join(errors[:3]))
+    if status != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed (exit {status}), see {log}: " + "; ".join(errors[:3]))
 
     figures = {}
     for key, value in FIGURE.findall(text):
@@ -110,14 +119,27 @@ def block_parameters(work):
 
     write_spiceinit(work)
 
+    # the five decks are independent and run at once, each ngspice on one thread
     common = [header, netlist, "kit_cells.spice"]
-    array = run_deck(work, "array_gain", sources["array_gain"], common + [wireloads],
-                     [f"gain_b{half}{plate}" for half in "pn" for plate in PLATES] + ["top_capacitance_f"])
-    steps = run_deck(work, "core_steps", sources["core_steps"], common + [wireloads, core],
-                     ["tracking_time_constant_s", "tracking_residue", "settling_residue"])
-    offset = run_deck(work, "comp_offset", sources["comp_offset"], common, ["offset_v"])
-    noise = run_deck(work, "comp_noise", sources["comp_noise"], common, ["noise_mv_rms"])
-    timing = run_deck(work, "comp_tran", sources["comp_tran"], common, ["decision_ns", "wrong_decisions"])
+    includes = {"array_gain": common + [wireloads], "core_steps": common + [wireloads, core]}
+    expected = {
+        "array_gain": [f"gain_b{half}{plate}" for half in "pn" for plate in PLATES] + ["top_capacitance_f"],
+        "core_steps": ["tracking_time_constant_s", "tracking_residue", "settling_residue"],
+        "comp_offset": ["offset_v"],
+        "comp_noise": ["noise_mv_rms"],
+        "comp_tran": ["decision_ns", "wrong_decisions"],
+    }
+    started = [start_deck(work, name, source, includes.get(name, common)) for name, source in sources.items()]
+    figures = {}
+    failures = []
+    for one in started:
+        try:
+            figures[one[0]] = finish_deck(one, expected[one[0]])
+        except BenchError as error:
+            failures.append(str(error))
+    if failures:
+        raise BenchError("; ".join(failures))
+    array, steps, offset, noise, timing = (figures[name] for name in sources)
     if timing["wrong_decisions"] != 0:
         raise BenchError(f"comp_tran: {timing['wrong_decisions']:g} wrong decisions at 0.1 LSB")
 

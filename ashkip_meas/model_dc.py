@@ -59,7 +59,8 @@ def transistor_deck(source, header, netlist, kit_cells, root=ROOT):
     return "\n".join(deck) + "\n"
 
 
-def run_transistors(folder):
+def start_transistors(folder):
+    """Write the transistor deck and start ngspice on it; returns what finish_transistors takes."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -75,12 +76,19 @@ def run_transistors(folder):
 
     log = folder / "model_dc_transistors.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+    return folder, log, process
+
+
+def finish_transistors(started):
+    """Wait for the transistor run and return its data file."""
+    folder, log, process = started
+    status = process.wait()
     bad = [line for line in log.read_text(errors="replace").splitlines()
            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or bad:
-        first = bad[0] if bad else f"exit status {result.returncode}"
+    if status != 0 or bad:
+        first = bad[0] if bad else f"exit status {status}"
         raise MeasurementError(f"the transistor run failed ({first}); see {log}")
     return folder / "dc.txt"
 
@@ -256,14 +264,20 @@ def main(argv=None):
     try:
         folder = Path(run_dir())
         vdd = parameter("vdd")
-        data = run_transistors(folder)
+        # the block runs go on while the transistor run does, each ngspice on one thread
+        started = start_transistors(folder)
+        try:
+            parameters, blocks = model.block_parameters(folder)
+        except model.BenchError:
+            started[2].wait()
+            raise
+        data = finish_transistors(started)
         time, vectors = load(data, NAMES)
         frames = transistor_frames(time, vectors, vdd)
         plate_time, plate_vectors = load(folder / PLATES_FILE, PLATE_NAMES)
         samples = codes.crossings(time, vectors["trk"], 0.5 * vdd, rising=False)
         transistor = transistor_trials(plate_time, plate_vectors, vdd, samples)
 
-        parameters, blocks = model.block_parameters(folder)
         seed_text = os.environ.get("SIGNOFF_SEED", "")
         model_results, model_trials = run_model(folder, frames, int(seed_text) if seed_text else 1, parameters)
         worst = match([(dout, win) for _, _, dout, win in frames], model_results)

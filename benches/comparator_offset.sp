@@ -12,8 +12,10 @@ rinn inn_source inn 1k
 cinp inp 0 17.7p
 cinn inn 0 17.7p
 
-* one reset and one evaluation
-vclk clk_in 0 pulse(0 {vdd} {tc/2} 1n 1n {tc/2-1n} {2*tc})
+* one reset and one evaluation. The transient starts from the reset state's operating point, so
+* a 50 ns reset is as good as the converter's 400 ns; the decision is read 200 ns into the
+* evaluation, more than nine times the slowest decision at 0.1 LSB (21.1 ns, ss_cold, extracted).
+vclk clk_in 0 pulse(0 {vdd} 50n 1n 1n {tc/2-1n} {2*tc})
 xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
 
 xdut inp inn clk outp outn vdda 0 comparator
@@ -30,19 +32,19 @@ set common = "$&common"
 set half = "$&half"
 destroy all
 
-* 60 mV in 16 halvings, so that a comparator far outside its budget still gives a figure
+* 60 mV in 14 halvings (3.7 uV), so that a comparator far outside its budget still gives a figure
 set low = "-0.03"
 set high = "0.03"
-repeat 16
+repeat 14
   let middle = ($low + $high)/2
   let positive = $common + middle/2
   let negative = $common - middle/2
   set middle = "$&middle"
   alter vinp dc = $&positive
   alter vinn dc = $&negative
-  tran 0.2n 790n
+  tran 0.2n 260n
   let level = -10
-  meas tran level find v(outp) at=780n > /dev/null
+  meas tran level find v(outp) at=250n > /dev/null
   if level < -1
     echo "error: no decision level"
   end

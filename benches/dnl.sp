@@ -109,6 +109,9 @@ xdecision clk cmp 0 0 vddd vddd decision sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
+* KLU, as in the whole-converter decks: a one-off run of sample 1 at tt read the same carries to
+* the printed 0.0001 LSB in 35 % less time. It stays out of [spice], as it breaks .noise.
+option klu
 save v(vinp_source) v(vinn_source) v(xcore.topp) v(xcore.topn) v(trk) v(hold)
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
 run

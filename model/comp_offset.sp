@@ -14,8 +14,10 @@ vrefn vrefn 0 {vrefn}
 xarrayp inp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn 0 cdac_half
 xarrayn inn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn 0 cdac_half
 
-* one reset and one evaluation
-vclk clk_in 0 pulse(0 {vdd} {tc/2} 1n 1n {tc/2-1n} {2*tc})
+* one reset and one evaluation. The transient starts from the reset state's operating point, so
+* a 50 ns reset is as good as the converter's 400 ns; the decision is read 200 ns into the
+* evaluation, more than nine times the slowest decision at 0.1 LSB (21.1 ns, ss_cold, extracted).
+vclk clk_in 0 pulse(0 {vdd} 50n 1n 1n {tc/2-1n} {2*tc})
 xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
 
 xdut inp inn clk outp outn vdda 0 comparator
@@ -41,9 +43,9 @@ repeat 14
   set middle = "$&middle"
   alter vinp dc = $&positive
   alter vinn dc = $&negative
-  tran 0.2n 790n
+  tran 0.2n 260n
   let level = -10
-  meas tran level find v(outp) at=780n > /dev/null
+  meas tran level find v(outp) at=250n > /dev/null
   if level < -1
     echo "error: no decision level"
   end

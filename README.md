@@ -247,7 +247,7 @@ past both edges where the count had been lost and counted every cycle.
 ## Commands
 
     make sim        # one whole-converter run at tt (the dc bench), printing its codes
-    make test       # pytest, then signoff run on each configuration in signoff/
+    make test       # pytest and signoff run on each configuration in signoff/, side by side
     make crossings  # the shortest benches at the crossings of the operating range, outside CI
     make sim-gates  # both views of the control at tt and ss_cold, compared cycle by cycle (hours)
     make step-sweep # an 800 LSB input step in each cycle of a frame at tt and ff_hot, then
