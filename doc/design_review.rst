@@ -41,7 +41,9 @@ which is not built yet.
        and gained the checks of R19 and R20 and the ``quiet`` bench, then 2,445 s. With the
        co-simulated outputs loaded by the flip-flops' input capacitance and trapezoidal
        integration it was 1,598 s (26 minutes 38 seconds). With every leaf drawn and extracted
-       it is 2,105 s (35 minutes 5 seconds), bound by CPU, over the aim of 30 minutes. Open.
+       it was 2,105 s (35 minutes 5 seconds), bound by CPU. With shorter comparator offset runs, KLU
+       in ``dnl``, the block runs at once and pytest beside the sign-off runs it is 1,751 s
+       (29 minutes 11 seconds).
    * - R3
      - A threshold bracketed at 2 LSB is lost to a 3 mV comparator offset in most 20-sample runs.
      - a bench can't measure

@@ -186,8 +186,8 @@ cmp_clk is recorded but not timed, because OpenSTA forms no data path to a clock
 
 The datasheet (doc/datasheet.md) gives every figure with its conditions.
 
-Every row of the specification and every project row is met, and signoff/pending is empty. The
-CI wall time of 35 minutes 5 seconds is over the aim of 30 minutes (see Run time).
+Every row of the specification and every project row is met, and signoff/pending is empty. CI
+takes 29 minutes 11 seconds on a clean clone (see Run time).
 
 ## Further records
 
@@ -271,35 +271,46 @@ that the tools are there and runs `make test`.
 
 ## Run time
 
-`.ci/run` took 2,105 s (35 minutes 5 seconds) of wall time on a clean clone with an empty HOME on
-8 cores, with nothing else running on the machine. This is over the aim of 30 minutes. A second
-clean-clone run, after the layout scripts were given one shared file and drew the same GDS,
-took 1,977 s (32 minutes 57 seconds), also with SIGNOFF PASS in every configuration. The first
-2.3 minutes install the Python packages, build the netlists, the control and the five layouts
-and run pytest on 8 workers (124 s). The six sign-off configurations then run side by side, and
-`signoff run signoff/ashkip.toml` sets the time: its spec check took 1,823 s and its planted
-faults 153 s. The comparator's configuration took 144 s for its 20 mismatch samples and 135 s for
-its planted fault beside it, and the other leaves a few seconds each. The times below are wall
-times of that run, taken from the files of each run folder.
+`.ci/run` took 1,751 s (29 minutes 11 seconds) of wall time on a clean clone at 7788b58 with an
+empty HOME on 8 cores, with nothing else running on the machine, and every configuration ended in
+SIGNOFF PASS. Installing the Python packages and building the netlists, the control and the five
+layouts take a few seconds. pytest (8 workers) and the six sign-off configurations then run side
+by side, and `signoff run signoff/ashkip.toml` sets the time: its spec check took 1,665 s and its
+planted faults 81 s. pytest took 232 s beside them, the comparator's configuration 74 s for its
+20 mismatch samples and 58 s for its planted fault, and the other leaves a few seconds each. The
+times below are wall times of that run, taken from the files of each run folder, counted from the
+first sign-off run's start.
 
 | bench | runs | frames a run | wall time a run | started |
 |---|---|---|---|---|
-| `power` (transistor view) | 1 | 2 | 1,210 s | 483 s |
-| `dacforce` (co-simulated, two parts) | 3 | 9, then 2 x 4 at once | 668 to 798 s | 492 to 513 s |
-| `conv` (co-simulated) | 3 | 13 | 650 to 691 s | 705 to 727 s |
-| `model_dc` (co-simulated, then the model) | 3 | 10 | 564 to 656 s | 826 to 1,255 s |
-| `dc` (co-simulated) | 3 | 10 | 560 to 579 s | 0 s |
-| `quiet` (co-simulated) | 3 | 7 | 301 to 337 s | 1,356 to 1,417 s |
-| `model` (block runs, then the model) | 6 | | 144 to 313 s | 0 to 661 s |
-| `dnl` (core alone, mismatch) | 20 | 2 | 55 to 226 s | 1 to 461 s |
-| `flow` (OpenROAD, 2 threads) | 1 | | 136 s | 1,328 s |
-| `comp_noise` | 3 | | 21 to 22 s | 462 to 469 s |
-| `logic` (Icarus) | 1 | | 17 s | 1,311 s |
+| `power` (transistor view) | 1 | 2 | 1,297 s | 357 s |
+| `dacforce` (co-simulated, two parts) | 3 | 9, then 2 x 4 at once | 741 to 776 s | 364 to 375 s |
+| `conv` (co-simulated) | 3 | 13 | 655 to 683 s | 600 to 678 s |
+| `dc` (co-simulated) | 3 | 10 | 571 to 593 s | 5 s |
+| `model_dc` (co-simulated, with the block runs beside it) | 3 | 10 | 495 to 568 s | 679 to 1,137 s |
+| `quiet` (co-simulated) | 3 | 7 | 327 to 340 s | 1,247 to 1,329 s |
+| `model` (block runs at once, then the model) | 6 | | 83 to 172 s | 5 to 577 s |
+| `dnl` (core alone, mismatch) | 20 | 2 | 48 to 152 s | 5 to 338 s |
+| `flow` (OpenROAD, 2 threads) | 1 | | 150 s | 1,179 s |
+| `logic` (Icarus) | 1 | | 27 s | 1,152 s |
+| `comp_noise` | 3 | | 24 to 25 s | 339 to 350 s |
 
-The run is bound by CPU again. With the schematic leaves CI took 1,598 s, with the spec check at
-1,336 s. Drawing the leaves made every transistor bench slower: `dc` took 560 to 579 s against
-322 to 382 s, and the `dnl` samples up to 226 s against 72 s. The 20 `dnl` samples then hold
-back the start of `power`, the longest single run, to 483 s. The co-simulated outputs are loaded
+The run is bound by CPU, and four changes brought it under 30 minutes from 1,977 s with the same
+figures. The comparator offset benches (the comparator's own and the model's block run) start
+the evaluation after a 50 ns reset in place of 400 ns and read the decision 200 ns later in place
+of 380 ns, because the transient starts from the reset's operating point and the slowest decision
+at 0.1 LSB takes 21.1 ns. A sample took 7 s against 21.5 s alone on the machine, and four samples
+read the same offsets within 1.5 uV. `dnl` runs on KLU, which read the same carries to the
+printed 0.0001 LSB in 43 s against 66 s on sample 1. The model's five block runs go at once, and
+`model_dc` runs them beside its transistor run. pytest runs beside the sign-off runs. The lock's
+row order launches the 20 `dnl` samples before `power`, so `power` starts once they are done.
+
+Before these changes CI took 1,977 s with the leaves drawn and 1,598 s with the schematic
+leaves. The leaves' extraction itself costs little: a one-off `dnl` sample, run with ngspice
+directly and without the sign-off's start-up file, took the same 57 s of CPU with every leaf
+extracted and with every leaf from its schematic. The slower benches of that run are most likely
+the machine's sharing, as the comparator's configuration ran its 40 offset runs of 21 s beside
+the converter's first runs. The co-simulated outputs are loaded
 with the kit flip-flop's input capacitance (D 1.678 fF, CLK 1.794 fF, from its Liberty file) in
 place of 15 flip-flops at transistor level. In these decks the flip-flops hung on kit buffers
 behind the d_cosim output bridge and changed no figure, but they cost half the run time: a
