@@ -6,9 +6,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists ctrl stimulus sim test clean layout
 
-all: netlists ctrl stimulus layout
+all: netlists ctrl stimulus layout wireloads
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/core/ashkip_core.spice
+
+# the core's own schematic for LVS, without the wire loads, which its layout draws
+build/core/ashkip_core.spice: spice/core.spice
+	@mkdir -p build/core
+	sed '/^xwires /d' $< > $@
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
@@ -31,6 +36,16 @@ build/layout/%.gds: layout/%.tcl layout/common/cell.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $< < /dev/null > build/layout/$*.log
 	@test -s $@
+
+# the core reads every leaf's GDS
+build/layout/ashkip_core.gds: $(filter-out build/layout/ashkip_core.gds,$(LAYOUTS))
+
+# the routes between the blocks, from the core's own shapes, for every bench that holds the core
+.PHONY: wireloads
+wireloads: build/core/wireloads.spice
+
+build/core/wireloads.spice: build/layout/ashkip_core.gds scripts/core_wireloads.py spice/core.spice
+	python3 scripts/core_wireloads.py
 
 ctrl: build/ctrl/ashkip_ctrl.spice build/ctrl/ashkip_ctrl_cosim
 
@@ -96,3 +111,10 @@ clean:
 .PHONY: crossings
 crossings: all
 	bash scripts/crossings.sh
+
+# where the power bench's energy goes, one run at tt outside CI (about 20 minutes on one core)
+.PHONY: breakdown
+breakdown: all
+	python3 scripts/split_supplies.py build/breakdown
+	signoff sim breakdown/ashkip.toml power_breakdown --corner tt --out build/breakdown/run \
+	  > build/breakdown/run.log 2>&1; status=$$?; cat build/breakdown/run.log; exit $$status

@@ -105,7 +105,7 @@ def finish_deck(started, expected):
 def block_parameters(work):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    wireloads = ROOT / "spice/wireloads.spice"
+    wireloads = ROOT / "build/core/wireloads.spice"
     core = ROOT / "spice/core.spice"
     sources = {
         "array_gain": ROOT / "model/array_gain.sp",

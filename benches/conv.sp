@@ -1,7 +1,7 @@
 ashkip conv: sine near the window limit with a step beyond the window and back
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include converter.spice
 .include output_caps.spice

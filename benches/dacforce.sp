@@ -1,7 +1,7 @@
 ashkip dacforce: DAC thresholds and decisions of the carry codes 128, 256, 512 and 768 in DAC-force mode
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include converter.spice
 .include output_caps.spice

@@ -1,7 +1,7 @@
 ashkip dc: mid-code inputs of codes 5, 301, 722 and 1018, each converted full and then windowed, then FULL high
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include converter.spice
 .include output_caps.spice

@@ -1,5 +1,5 @@
 * dnl: thresholds of the DAC around its four major carries, core alone
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../spice/core.spice
 
 .param tc=801.282n edge=0.2n

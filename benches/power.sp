@@ -1,7 +1,7 @@
 ashkip power: the full and the windowed frame that follow reset
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../build/ctrl/ashkip_ctrl.spice
 .include converter.spice
 .include output_loads.spice

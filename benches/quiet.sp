@@ -1,7 +1,7 @@
 ashkip quiet: a slow ramp with QUIET high, narrow frames, then a step beyond the narrow window
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include converter.spice
 .include output_caps.spice

@@ -7,8 +7,7 @@ fix it. The last column names the test or run that covers the finding.
 
 R1 to R15 come from the review of the first plan and of the first build. R16 to R20 and R26 come
 from a review of the landed design, and R21 to R25 from the review of the next change (quiet
-mode, drawn leaves, drawn core) before it was built. R24 and R25 belong to the drawn core,
-which is not built yet.
+mode, drawn leaves, drawn core) before it was built.
 
 .. list-table::
    :header-rows: 1
@@ -256,15 +255,24 @@ which is not built yet.
    * - R24
      - A drawn core listed in place of its leaves leaves benches without subcircuits.
      - blocks comp_noise, sndr, model_match
-     - The leaves stay listed with their layout keys, and the core is signed off in its own
-       configuration.
-     - Not built yet: the core is not drawn.
+     - The leaves stay listed with their layout keys in ``signoff/ashkip.toml``, and the decks
+       keep including ``spice/core.spice``. The drawn core is signed off in its own
+       configuration, ``signoff/ashkip_core.toml`` (DRC, LVS, top_plate_balance), and
+       ``scripts/core_wireloads.py`` writes the routes between the blocks from the core's
+       hierarchical extraction into the ``wireloads`` subcircuit that every bench includes.
+     - ``signoff run signoff/ashkip_core.toml`` and every bench of ``signoff run
+       signoff/ashkip.toml``, which simulate the extracted leaves and the drawn routes.
    * - R25
      - The 6 uW energy target blames the bottom wiring for too much, and 0.84 uW of the
        reference power has no owner.
      - misleads
-     - A one-off breakdown run first, then a budget for each supply.
-     - Not run yet.
+     - A one-off breakdown run first, then a budget for each supply. The run split each supply
+       by group of blocks and each bottom net by branch. It found the 0.84 uW mostly in the
+       array's own wiring between bottom nets (0.69 uW), with the routes and the switch and
+       sampling junctions at 0.07 uW together, and the control's registers and clocks at
+       1.61 of VDDD's 2.43 uW.
+     - ``make breakdown`` (power bench at tt with the supplies split), recorded in the energy
+       breakdown (Energy, Breakdown).
    * - R26
      - check_setup on the routed control reported cmp_clk with no output delay and one
        unconstrained endpoint, cmp was timed from CLK with 100 ns, the code outputs were not

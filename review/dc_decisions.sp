@@ -1,7 +1,7 @@
 ashkip dc decisions: the dc bench with the top plates and the comparator saved, bench settings
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include ../benches/converter.spice
 .include ../benches/output_loads.spice

@@ -1,7 +1,7 @@
 ashkip dc decisions: the same run with the default truncation tolerance for XSPICE devices
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include ../benches/converter.spice
 .include ../benches/output_loads.spice

@@ -37,6 +37,7 @@ module ashkip_ctrl (
     logic       sar_enable;
     logic       sar_clock;
     logic       main_clock;
+    logic       frame_clock;
     logic       clock_inverted;
     logic [9:0] bit_select;
     logic [9:0] trial_select;
@@ -61,14 +62,14 @@ module ashkip_ctrl (
             cycle <= frame_end ? 4'd0 : cycle + 4'd1;
 
     // mode, sampled at the start of each frame
-    always_ff @(posedge main_clock or negedge rst_n)
+    always_ff @(posedge frame_clock or negedge rst_n)
         if (!rst_n) begin
             active       <= 1'b0;
             windowed     <= 1'b0;
             narrow_frame <= 1'b0;
             forced       <= 1'b0;
             full_frame   <= 1'b0;
-        end else if (frame_end) begin
+        end else begin
             active       <= 1'b1;
             windowed     <= windowed_next;
             narrow_frame <= narrow_next;
@@ -144,6 +145,14 @@ module ashkip_ctrl (
         .GCLK(main_clock)
     );
 
+    // The mode and result registers change only where one frame ends and the next begins, so
+    // their own twin passes that one edge and saves their clock power in the other 11 cycles.
+    sky130_fd_sc_hd__dlclkp_4 frame_gate (
+        .CLK(clk),
+        .GATE(frame_end),
+        .GCLK(frame_clock)
+    );
+
     // window bases, clamp(dout - 32, 0, 960) and clamp(dout - 8, 0, 1008), and the forced code,
     // which takes the window adder with an empty window
     assign base_raw = {1'b0, dout} - (narrow_frame ? 11'd8 : 11'd32);
@@ -201,20 +210,23 @@ module ashkip_ctrl (
             cmp_out <= cmp;
 
     always_ff @(posedge main_clock or negedge rst_n)
+        if (!rst_n)
+            eoc <= 1'b0;
+        else
+            eoc <= result;
+
+    // the frame clock ticks only where a frame ends, so result needs no frame_end here
+    always_ff @(posedge frame_clock or negedge rst_n)
         if (!rst_n) begin
             dout   <= 10'd0;
-            eoc    <= 1'b0;
             win    <= 1'b0;
             ovr    <= 1'b0;
             narrow <= 1'b0;
-        end else begin
-            eoc <= result;
-            if (result) begin
-                dout   <= code_next;
-                win    <= windowed;
-                ovr    <= ovr_next;
-                narrow <= narrow_frame;
-            end
+        end else if (active && !forced) begin
+            dout   <= code_next;
+            win    <= windowed;
+            ovr    <= ovr_next;
+            narrow <= narrow_frame;
         end
 
     // track and hold

@@ -78,7 +78,7 @@ def test_cells_follow_kit_pin_order(netlist, kit_pins):
                 assert node == supply[pin], fields
             else:
                 assert node not in ("VDD", "VSS") or kind == "sky130_fd_sc_hd__conb_1", fields
-    assert sum(fields[-1].startswith("sky130_fd_sc_hd__dlclkp") for fields in cells) == 3
+    assert sum(fields[-1].startswith("sky130_fd_sc_hd__dlclkp") for fields in cells) == 4
 
 
 # the control's budget (Ashkip architecture, Blocks and budgets)

@@ -84,18 +84,18 @@ def test_reset_test_sees_register_without_reset(project, tmp_path, register):
 """)
     else:
         edit(rtl, """            dout   <= 10'd0;
-            eoc    <= 1'b0;
-""", """            eoc    <= 1'b0;
+            win    <= 1'b0;
+""", """            win    <= 1'b0;
 """)
-        edit(rtl, """            if (result) begin
-                dout   <= code_next;
-                win    <= windowed;
-""", """            if (result) begin
-                win    <= windowed;
+        edit(rtl, """        end else if (active && !forced) begin
+            dout   <= code_next;
+            win    <= windowed;
+""", """        end else if (active && !forced) begin
+            win    <= windowed;
 """)
         edit(rtl, """    // track and hold
-""", """    always_ff @(posedge main_clock)
-        if (result)
+""", """    always_ff @(posedge frame_clock)
+        if (active && !forced)
             dout <= code_next;
 
     // track and hold

@@ -1,7 +1,7 @@
 ashkip dacforce, control as kit transistors, setting C: setting A with a 1 ns step ceiling
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../build/ctrl/ashkip_ctrl.spice
 .include ../benches/converter.spice
 .include ../benches/output_loads.spice

@@ -1,7 +1,7 @@
 ashkip dacforce, control as kit transistors, setting D: sparse, trapezoidal, reltol 1e-4, 1 ns ceiling
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../build/ctrl/ashkip_ctrl.spice
 .include ../benches/converter.spice
 .include ../benches/output_loads.spice

@@ -1,7 +1,7 @@
 ashkip gates, co-simulated control: reset, FULL for one frame, two forced frames, then normal conversion
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include ../benches/converter.spice
 .include ../benches/output_loads.spice

@@ -1,7 +1,7 @@
 ashkip gates, control as kit transistors: reset, FULL for one frame, two forced frames, then normal conversion
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../build/ctrl/ashkip_ctrl.spice
 .include ../benches/converter.spice
 .include ../benches/output_loads.spice

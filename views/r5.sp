@@ -1,7 +1,7 @@
 ashkip r5: carry flips in DAC-force mode, then the flip of 768 again with code 128 forced first
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include ../benches/converter.spice
 .include ../benches/output_loads.spice

@@ -1,7 +1,7 @@
 ashkip step: an 800 LSB input step placed in one cycle of the third frame, co-simulated control
 .include ../spice/ashkip.spice
 .include ../spice/core.spice
-.include ../spice/wireloads.spice
+.include ../build/core/wireloads.spice
 .include ../spice/ashkip_ctrl_cosim.spice
 .include ../benches/converter.spice
 .include ../benches/output_loads.spice

@@ -322,3 +322,35 @@ runs of the schematic at tt unless a line says otherwise.
   CLK edge, so that no long step ends on a clock edge. The one-off run with it gave both EOCs and
   WIN 0 and 1, in 1,048 s against 1,020 s without it (both at tt, side by side through
   `signoff sim`).
+
+## Core layout: contacts of a shared rail
+
+- Seen: the first drawn core failed Magic DRC with 126 to 252 errors each of licon.2, ct.2 and
+  mcon.2 along the VDD rail that each dac_switch shares with the tgate above it.
+- Cause: the tgate, turned over onto the rail, sat 2.0 um into its slice, so its tap contacts
+  fell 0.16 um from the dac_switch's own.
+- Fix: the tgate sits 1.84 um into the slice, where its tap contacts land on the dac_switch's.
+
+## Core layout: top-plate shield plane against the array's MIM
+
+- Seen: capm.2b_a and capm.11 errors where the VSS plane under the top-plate routes met the
+  array.
+- Cause: the plane came within 1.03 um of the array's MIM.
+- Fix: the plane stops 1.34 um from the MIM, the spacing that the array keeps inside itself.
+
+## Core layout: a planted fault caught by LVS instead of its row
+
+- Seen: the first layout fault of the core, both shield straps left off, failed LVS and not the
+  top-plate balance row that it was planted for.
+- Cause: the comparator's VSS strap reaches VSS through the shield planes. With both straps off,
+  its VSS was joined to the rest only through the substrate, which the sign-off's LVS refuses.
+- Fix: the fault loses one strap only (the TOPP side's), so the comparator keeps its VSS through
+  the TOPN plane, LVS matches, and the floating TOPP shield fails top_plate_balance (0.213 to
+  0.294 unit against 0.1).
+
+## Core layout: a missing leaf
+
+- Seen: with a leaf's GDS not yet written, Magic wrote a core without that leaf and no error.
+- Cause: `gds read` of a missing file only warns.
+- Fix: the core's script stops with a message if any leaf's GDS is missing, and the Makefile
+  builds the leaves before the core.

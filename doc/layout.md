@@ -1,13 +1,14 @@
 # Layout
 
-The capacitor array and the four other leaf cells of the core are drawn, each by a short Magic Tcl
-script in `layout/` that `make layout` runs into `build/layout/NAME.gds`. Every bench that holds a
-drawn block simulates its extracted netlist (Magic, capacitance only). The scripts share
-`layout/common/cell.tcl` for the rectangle and label procedures and for opening and writing a
-cell. The routes between the
-blocks are still the estimates in `spice/wireloads.spice`. Each block has its own configuration
-of kind analog, `signoff/NAME.toml`, with DRC in Magic and in the kit's KLayout deck, LVS through
-netgen and one row on the block alone. The pictures are the drawn GDS files, rendered by
+The whole core is drawn. The capacitor array and the four other leaf cells are each drawn by a
+short Magic Tcl script in `layout/` that `make layout` runs into `build/layout/NAME.gds`, and
+`layout/ashkip_core.tcl` places them with the kit cells of the core and draws the routes between
+them. Every bench that holds a drawn leaf simulates its extracted netlist (Magic, capacitance
+only), and every bench that holds the core takes its routes from the drawn core through
+`build/core/wireloads.spice` (Core, Wire loads). The leaf scripts share `layout/common/cell.tcl`
+for the rectangle and label procedures and for opening and writing a cell. Each block has its own
+configuration of kind analog, `signoff/NAME.toml`, with DRC in Magic and in the kit's KLayout
+deck, LVS through netgen and one row on the block alone. The pictures are the drawn GDS files, rendered by
 `$PYTHON_EXE scripts/layout_png.py CELL` with the kit's KLayout layer colours.
 
 | block | script | area | own row | configuration |
@@ -17,6 +18,7 @@ netgen and one row on the block alone. The pictures are the drawn GDS files, ren
 | `dac_switch` | `layout/dac_switch.tcl` | 25.0 um2 | on_resistance | `signoff/dac_switch.toml` |
 | `tgate` | `layout/tgate.tcl` | 13.0 um2 | on_resistance | `signoff/tgate.toml` |
 | `top_reset` | `layout/top_reset.tcl` | 53.8 um2 | leakage | `signoff/top_reset.toml` |
+| `ashkip_core` | `layout/ashkip_core.tcl` | 86,896 um2 | top_plate_balance | `signoff/ashkip_core.toml` |
 
 ## Capacitor array
 
@@ -575,3 +577,159 @@ gone and the high plate's figure rises while the low plate's halves.
 |---|---|---|---|---|
 | two nfet drains, out | 94 | 81 | 32 | 25 |
 | two pfet drains, in | 111 | 129 | 4 | 9 |
+
+## Core
+
+![ashkip_core layout](ashkip_core.png)
+
+`ashkip_core` is drawn by the Magic Tcl script `layout/ashkip_core.tcl`, which reads the five leaf
+GDS files and places them as subcells, places the kit cells from `sky130_fd_sc_hd`, and routes
+them in plain shapes. The leaves are read with `gds readonly true`, so the core's GDS holds them
+byte for byte as their own scripts wrote them. The script stops with a message if a leaf's GDS is
+missing. The schematic is `spice/core.spice` without its wire loads (`xwires`), which the layout
+draws, written to `build/core/ashkip_core.spice` by make. The cell spans x -195.25 to 195.25 and y -15.4 to
+207.125 um (86,896 um2), the axis of symmetry being x = 0.
+
+### Placement
+
+The P half lies at negative x and the N half is its mirror image about x = 0. Each half, from
+the top down, holds its array, a channel of bottom-plate tracks, a row of 21 switch slices and a
+row of kit cells. The comparator and `top_reset` sit on the axis between the two arrays, and two
+channels of met2 tracks and the supply bars run along the bottom edge.
+
+| block | origin (x, y), um | orientation |
+|---|---|---|
+| `cdac_half`, P | -193.125, 28.5 | as drawn |
+| `cdac_half`, N | 193.125, 28.5 | mirrored in x |
+| `comparator` | 0, 26.5 | as drawn |
+| `top_reset` | -1.34, 10.24 | as drawn (axis at x = 0) |
+| switch slices, P | -131.83 + 5.23 i, 0 (i = 0 to 20) | as drawn |
+| kit row | y -1.0 | turned over, VGND on top |
+
+The inner edges of the arrays are 32 um apart. A slice is one `dac_switch` on the row at y = 0
+and one `tgate` above it, turned over so that the two share the VDD rail and its n-well. The tgate
+sits 1.84 um into the slice, where its tap contacts fall on those of the dac_switch. BOT
+(x = 2.96 in the slice) and B (x = 2.80) are joined by a met3 riser that continues up to the
+bit's track. From the outer end inwards the slices serve BL, B0 to B5, B6 twice, B7 four times and
+B8 eight times, one slice for every 32 units as in `core.spice`. The D lines of adjacent
+dac_switches of one bit are joined in met2.
+
+Each code driver sits under the first slice of its bit with a `tapvpwrvgnd_1` on its left, and
+its output rises in met3 to the D line. The N half's BL slice has no driver, and its D is tied to
+the kit row's VPWR rail. The control cells sit in the middle of the kit row: a tap, the delay
+gate, the EN and ENB drivers, a tap, the HOLD_BUFFERED and HOLDB drivers, and at x = 14.05 a tap
+and the RSTB inverter. The kit row's VGND rail and the dac_switch VSS rail are joined into one
+met1 rail from y -1.24 to 0.48.
+
+| tracks | layer | y, um | nets |
+|---|---|---|---|
+| bottom plates, each half | met2, 0.7 um pitch | 10.25 to 16.55 | BL, B0, ..., B8 from the bottom |
+| shared lines of the slices | met2, across both halves | 0.75 to 7.565 | VREFN, HOLDB, HOLD, VREFP, ENB, EN |
+| control and code inputs | met2, 0.7 um pitch | -4.6 to -13.0 | TRK_DELAYED, HOLD, TRK, C9, ..., C0 |
+| supplies | met4 bars | -8.0 to -10.0, -11.0 to -13.0 | VDDD, VSS |
+
+Each array pin drops in met1 to its own track, and the array's VSS pin drops to the tgate VSS
+rail. Each code input runs on one track from its pin to the P and N drivers of its bit. The
+supply bars reach the rails through met3 straps at x = -140 and -141 (and their mirror images)
+and at x = -21.2 (VSS) and 21.2 (VDDD).
+
+### Top plates
+
+Each top plate leaves its array at the inner met4 spine and runs in met4, 0.6 um wide, to the
+comparator's input trunk at y = 48.6 (TOPP onto INN's left trunk, TOPN onto INP's right trunk).
+A riser at x = -12.6 (12.6 for TOPN) takes it down beside the comparator to y = 21.84, where it
+runs in to `top_reset`'s strap at x = -0.36 (0.36) and drops to met1. The route is about 49 um
+long. The two routes are mirror images, so their lengths are equal.
+
+Each route runs between VSS lines in met4, 0.5 um wide and 0.5 um from it, over a VSS plane in
+met3 that is 2.6 um wide. Via3s tie the lines to the plane, and a met3 strap at x = -8 (8) takes
+each plane down to the tgate VSS rail. The comparator's VSS strap is tied to the TOPN plane. The
+plane keeps 1.34 um from the array's MIM and 0.4 um from the comparator's trunks, and the shields
+stop 0.3 um short of the spine. Three nets cross a route, all in met1 or met2 under the plane:
+CMPCLK under the TOPP riser, and RSTB and top_reset's VDD under the TOPN riser.
+
+### Pins
+
+| pin | layer | x, um | y, um |
+|---|---|---|---|
+| VINP, VINN | met2 | -195.25, 195.25 (edges) | 5.52 to 5.82 |
+| CMPCLK, HOLD, TRK, VCM | met3 | -15.2, -3.3, -2.2, 0 | -15.4 (bottom edge) |
+| VREFN, VREFP | met3 | 1.1, 2.2 | -15.4 |
+| C9, C8, ..., C0 | met3 | 3.4, 4.2, ..., 10.6 | -15.4 |
+| VDDD, VSS | met4 bars | -141.3 to 141.3 | -10.0 to -8.0, -13.0 to -11.0 |
+| VDDA, CMP | met3 | -10.0, 2.025 | 85.8 (above the comparator) |
+
+TOPP and TOPN are also labelled on their routes, so benches can probe them on the extracted
+netlist.
+
+### Parasitics
+
+From `signoff extract signoff/ashkip_core.toml ashkip_core` (extracted layout, Magic, tt), each
+top plate has 587.98 fF of wiring, the same on both to 0.004 fF. Every bottom net couples to its
+top plate exactly as inside the array (187.59 fF for B8 down to 0.73 fF for B0 and BL), so the
+core's own routes add no coupling between the bottom nets and the top plates.
+
+### Wire loads
+
+`scripts/core_wireloads.py` extracts the core with Magic hierarchically and writes the core's own
+wiring, leaves and arrays excluded, as the subcircuit `wireloads` into
+`build/core/wireloads.spice`, with the ports of the `xwires` instance of `spice/core.spice`. A
+route's coupling to a net outside the subcircuit is counted as to VSS. `make` runs it after the
+core's GDS, and every bench that holds the core includes it, so the routes between the blocks are
+the drawn ones and no estimate is left. The values below came from `make wireloads` on this
+layout, beside the estimates that the drawn routes replaced.
+
+| net | core's own wiring, fF | former estimate, fF |
+|---|---|---|
+| TOPP, TOPN | 14.44, 14.10 to VSS and other nets, 0.15 to each other | 30 |
+| B8 (P, N) | 13.02, 13.00 | 10 |
+| B7 | 5.90 | 10 |
+| B6 | 3.03 | 10 |
+| B5 to B0, BL | 1.64 to 2.52 | 10 |
+| a bottom net to its top plate | below 1 aF | 0.05 |
+| neighbouring bottom tracks | 0.18 to 0.30, B8 to B7 0.92 | none |
+
+The hierarchical extraction shares the coupling between the core's shapes and the leaves
+differently on the two sides (14.44 against 14.10 fF). The flat extraction, which the core's own
+bench simulates, gives the two plates equal totals.
+
+### Top-plate balance
+
+`benches/core_topcap.sp` holds every pin at a dc level in the hold phase (TRK low, HOLD high,
+CMPCLK low, code 512) and drives a 1 A ac current at 1 kHz into each top plate in turn, through
+an element connected to the inner node `xdut.topp` or `xdut.topn`, which ngspice accepts. A
+plate's total capacitance is the imaginary part of its admittance over 2 pi f. The unit is one
+kit MIM of 4 x 4 um simulated beside the core at the same corner. The plates take their dc level
+from VCM through 10 MOhm, which adds only a real part. The row is the absolute difference of the
+two plates in units, at most 0.1, which is the array's own budget for uneven coupling.
+
+From `signoff run signoff/ashkip_core.toml -j 2` (extracted layout):
+
+| corner | TOPP, fF | TOPN, fF | unit, fF | top_plate_balance, unit |
+|---|---|---|---|---|
+| tt | 18,261 | 18,261 | 34.445 | 0.00038 |
+| ss_cold | 21,201 | 21,201 | 40.185 | 0.00047 |
+| ff_hot | 15,611 | 15,611 | 29.269 | 0.00092 |
+
+With `--schematic` at tt each plate reads 17,676 fF and the difference 5.2e-5 unit.
+
+### Planted fault
+
+`tests/faults/core_shield_strap_lost.patch` loses the sign of the TOPP side's strap, so both
+straps from the planes to the tgate rail are drawn on the TOPN side. The TOPP plane and its
+shield lines then float. DRC and LVS still pass, because the floating shield holds no device and
+the comparator reaches VSS through the TOPN plane. TOPP comes out about 9 fF below TOPN, and the
+row reads 0.250, 0.213 and 0.294 unit at tt, ss_cold and ff_hot.
+
+### Sign-off
+
+`signoff run signoff/ashkip_core.toml -j 2` ends in SIGNOFF PASS in about 20 s. `make` writes the
+GDS in about 1 s.
+
+| check | result |
+|---|---|
+| DRC, Magic full rules and the kit's KLayout deck | no violation |
+| LVS, Magic extraction and netgen | 1909 devices and 22 ports match |
+| extraction | Magic, capacitance only, 8,655 fF of wiring over the whole core |
+| top_plate_balance at tt, ss_cold, ff_hot | 0.00038, 0.00047, 0.00092 unit (at most 0.1) |
+| planted fault `core_shield_strap_lost` | caught by top_plate_balance, 0.213 to 0.294 unit |
