@@ -1,5 +1,5 @@
 tgate on-resistance over the input range and tracking of a 32-unit plate from 1 kOhm
-.param vrefp=1.5 vpeak=0.83
+.param vrefp=1.5 vpeak=0.86
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 vdd vdd 0 {vdd}
@@ -12,7 +12,7 @@ vb b a 1m
 xron a b en enb vdd 0 tgate
 
 * Tracking in three 1.2 us windows with holds between them: the plate goes from 0 V to an input
-* at VREFP, back to an input at 0 V, and then up to an input at 0.83 V, where the resistance
+* at VREFP, back to an input at 0 V, and then up to an input at 0.86 V, where the resistance
 * peaks at ss_cold. It carries 32 units and the worst share of bottom wiring, from B5 of the
 * extracted array.
 vsource source 0 PWL(0 {vrefp} 1.3u {vrefp} 1.31u 0 2.7u 0 2.71u {vpeak})

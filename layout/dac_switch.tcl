@@ -26,6 +26,13 @@ proc via1 {x y} {
 # M9 gate length
 set refp_length 0.15
 
+# device widths
+set nand_width 0.42
+set nor_n_width 0.42
+set nor_p_width 0.42
+set refp_width 1.0
+set refn_width 0.5
+
 # Rows, bottom up: VSS rail and substrate tap, n row (bottom edges aligned), gate contacts and
 # the UPB and DOWN li lines, p row (top edges aligned), n-well tap and VDD rail.
 set n_bottom 0.68
@@ -54,39 +61,44 @@ for {set k 11} {$k <= 14} {incr k} {
 set width [expr {$x(14) + 0.33}]
 
 # NAND: p VDD | HOLD | UPB | D | VDD over n VSS | HOLD | mid | D | UPB, M1 to M4
-rect ndiff [expr {$x(0) - 0.145}] $n_bottom [expr {$x(4) + 0.145}] [expr {$n_bottom + 0.84}]
-rect pdiff [expr {$x(0) - 0.145}] [expr {$p_top - 0.84}] [expr {$x(4) + 0.145}] $p_top
+rect ndiff [expr {$x(0) - 0.145}] $n_bottom [expr {$x(4) + 0.145}] [expr {$n_bottom + $nand_width}]
+rect pdiff [expr {$x(0) - 0.145}] [expr {$p_top - $nand_width}] [expr {$x(4) + 0.145}] $p_top
 foreach k {1 3} {
     rect poly [expr {$x($k) - 0.075}] $poly_low [expr {$x($k) + 0.075}] $poly_high
 }
-diff_contact ndc $x(0) [expr {$n_bottom + 0.06}] [expr {$n_bottom + 0.78}]
-diff_contact ndc $x(4) [expr {$n_bottom + 0.06}] [expr {$n_bottom + 0.78}]
+foreach k {0 4} {
+    diff_contact ndc $x($k) [expr {$n_bottom + 0.06}] [expr {$n_bottom + $nand_width - 0.06}]
+}
 foreach k {0 2 4} {
-    diff_contact pdc $x($k) [expr {$p_top - 0.78}] [expr {$p_top - 0.06}]
+    diff_contact pdc $x($k) [expr {$p_top - $nand_width + 0.06}] [expr {$p_top - 0.06}]
 }
 # M9 and M10, sources on the left, BOT on the right
-rect pdiff [expr {$x(6) - 0.145}] [expr {$p_top - 1.0}] [expr {$bot_p + 0.145}] $p_top
-rect poly [expr {$x(7) - 0.075}] [expr {$p_top - 1.13}] [expr {$x(7) - 0.075 + $refp_length}] $poly_high
-rect poly [expr {$x(7) - 0.075}] $upb_y [expr {$x(7) + 0.075}] [expr {$p_top - 1.13}]
-diff_contact pdc $x(6) [expr {$p_top - 0.94}] [expr {$p_top - 0.06}]
-diff_contact pdc $bot_p [expr {$p_top - 0.94}] [expr {$p_top - 0.06}]
-rect ndiff [expr {$x(6) - 0.145}] $n_bottom [expr {$bot_n + 0.145}] [expr {$n_bottom + 0.5}]
+set refp_low [expr {$p_top - $refp_width}]
+set refn_high [expr {$n_bottom + $refn_width}]
+rect pdiff [expr {$x(6) - 0.145}] $refp_low [expr {$bot_p + 0.145}] $p_top
+rect poly [expr {$x(7) - 0.075}] [expr {$refp_low - 0.13}] [expr {$x(7) - 0.075 + $refp_length}] $poly_high
+rect poly [expr {$x(7) - 0.075}] $upb_y [expr {$x(7) + 0.075}] [expr {$refp_low - 0.13}]
+rect ndiff [expr {$x(6) - 0.145}] $n_bottom [expr {$bot_n + 0.145}] $refn_high
 rect poly [expr {$x(7) - 0.075}] $poly_low [expr {$x(7) + 0.075}] $down_y
-diff_contact ndc $x(6) [expr {$n_bottom + 0.06}] [expr {$n_bottom + 0.44}]
-diff_contact ndc $bot_n [expr {$n_bottom + 0.06}] [expr {$n_bottom + 0.44}]
+foreach column [list $x(6) $bot_p] {
+    diff_contact pdc $column [expr {$refp_low + 0.06}] [expr {$p_top - 0.06}]
+}
+foreach column [list $x(6) $bot_n] {
+    diff_contact ndc $column [expr {$n_bottom + 0.06}] [expr {$refn_high - 0.06}]
+}
 
 # NOR: p VDD | HOLDB | mid | D | DOWN over n VSS | HOLDB | DOWN | D | VSS, M5 to M8
-rect ndiff [expr {$x(10) - 0.145}] $n_bottom [expr {$x(14) + 0.145}] [expr {$n_bottom + 0.42}]
-rect pdiff [expr {$x(10) - 0.145}] [expr {$p_top - 1.68}] [expr {$x(14) + 0.145}] $p_top
+rect ndiff [expr {$x(10) - 0.145}] $n_bottom [expr {$x(14) + 0.145}] [expr {$n_bottom + $nor_n_width}]
+rect pdiff [expr {$x(10) - 0.145}] [expr {$p_top - $nor_p_width}] [expr {$x(14) + 0.145}] $p_top
 foreach k {11 13} {
     rect poly [expr {$x($k) - 0.075}] $poly_low [expr {$x($k) + 0.075}] $poly_high
 }
 foreach k {10 12 14} {
-    diff_contact ndc $x($k) [expr {$n_bottom + 0.06}] [expr {$n_bottom + 0.36}]
+    diff_contact ndc $x($k) [expr {$n_bottom + 0.06}] [expr {$n_bottom + $nor_n_width - 0.06}]
 }
-# the VDD contact stops short of the DOWN line below it
-diff_contact pdc $x(10) [expr {$p_top - 1.56}] [expr {$p_top - 0.06}]
-diff_contact pdc $x(14) [expr {$p_top - 1.62}] [expr {$p_top - 0.06}]
+foreach k {10 14} {
+    diff_contact pdc $x($k) [expr {$p_top - $nor_p_width + 0.06}] [expr {$p_top - 0.06}]
+}
 
 # gate contacts
 foreach k {1 3} {
@@ -101,11 +113,11 @@ gate_contact $x(7) $down_y
 
 # UPB and DOWN in li
 rect li [expr {$x(2) - 0.085}] [expr {$upb_y - 0.085}] [expr {$x(7) + 0.165}] [expr {$upb_y + 0.085}]
-rect li [expr {$x(2) - 0.085}] [expr {$upb_y - 0.085}] [expr {$x(2) + 0.085}] [expr {$p_top - 0.78}]
-rect li [expr {$x(4) - 0.085}] [expr {$n_bottom + 0.78}] [expr {$x(4) + 0.085}] [expr {$upb_y + 0.085}]
+rect li [expr {$x(2) - 0.085}] [expr {$upb_y - 0.085}] [expr {$x(2) + 0.085}] [expr {$p_top - $nand_width}]
+rect li [expr {$x(4) - 0.085}] [expr {$n_bottom + $nand_width}] [expr {$x(4) + 0.085}] [expr {$upb_y + 0.085}]
 rect li [expr {$x(7) - 0.165}] [expr {$down_y - 0.085}] [expr {$x(14) + 0.085}] [expr {$down_y + 0.085}]
-rect li [expr {$x(12) - 0.085}] [expr {$n_bottom + 0.36}] [expr {$x(12) + 0.085}] [expr {$down_y + 0.085}]
-rect li [expr {$x(14) - 0.085}] [expr {$down_y - 0.085}] [expr {$x(14) + 0.085}] [expr {$p_top - 1.62}]
+rect li [expr {$x(12) - 0.085}] [expr {$n_bottom + $nor_n_width}] [expr {$x(12) + 0.085}] [expr {$down_y + 0.085}]
+rect li [expr {$x(14) - 0.085}] [expr {$down_y - 0.085}] [expr {$x(14) + 0.085}] [expr {$p_top - $nor_p_width}]
 
 # rails: met1 over li over the taps, with the n-well across the whole cell
 rect psd 0 0.07 $width 0.41
@@ -129,8 +141,8 @@ foreach k {0 4 10} {
 }
 
 # BOT in met1, with a jog in the gap when M9 and M10 end apart
-li_met1 $bot_n [expr {$n_bottom + 0.06}] [expr {$n_bottom + 0.44}]
-li_met1 $bot_p [expr {$p_top - 0.94}] [expr {$p_top - 0.06}]
+li_met1 $bot_n [expr {$n_bottom + 0.06}] [expr {$refn_high - 0.06}]
+li_met1 $bot_p [expr {$refp_low + 0.06}] [expr {$p_top - 0.06}]
 rect m1 [expr {$bot_n - 0.115}] $n_bottom [expr {$bot_n + 0.115}] 2.32
 rect m1 [expr {min($bot_n, $bot_p) - 0.115}] 2.09 [expr {max($bot_n, $bot_p) + 0.115}] 2.32
 rect m1 [expr {$bot_p - 0.115}] 2.09 [expr {$bot_p + 0.115}] $p_top
@@ -151,12 +163,14 @@ dict for {name y} $lines {
 }
 
 # references and inputs up to their lines
-li_met1 $x(6) [expr {$n_bottom + 0.06}] [expr {$n_bottom + 0.44}]
-rect m1 [expr {$x(6) - 0.13}] $n_bottom [expr {$x(6) + 0.13}] [expr {$n_bottom + 0.5}]
-via1 $x(6) [dict get $lines VREFN]
-li_met1 $x(6) [expr {$p_top - 0.94}] [expr {$p_top - 0.06}]
-rect m1 [expr {$x(6) - 0.13}] [expr {$p_top - 1.0}] [expr {$x(6) + 0.13}] $p_top
-via1 $x(6) [dict get $lines VREFP]
+set vrefn_y [dict get $lines VREFN]
+set vrefp_y [dict get $lines VREFP]
+li_met1 $x(6) [expr {$n_bottom + 0.06}] [expr {$refn_high - 0.06}]
+rect m1 [expr {$x(6) - 0.13}] $n_bottom [expr {$x(6) + 0.13}] [expr {max($refn_high, $vrefn_y + 0.16)}]
+via1 $x(6) $vrefn_y
+li_met1 $x(6) [expr {$refp_low + 0.06}] [expr {$p_top - 0.06}]
+rect m1 [expr {$x(6) - 0.13}] [expr {min($refp_low, $vrefp_y - 0.16)}] [expr {$x(6) + 0.13}] $p_top
+via1 $x(6) $vrefp_y
 foreach {k y line} [list 1 $inputs_nand HOLD 3 $inputs_nand D 11 $inputs_nor HOLDB 13 $inputs_nor D] {
     set target [dict get $lines $line]
     rect mcon [expr {$x($k) - 0.085}] [expr {$y - 0.085}] [expr {$x($k) + 0.085}] [expr {$y + 0.085}]

@@ -20,14 +20,17 @@ proc gate_contact {x y via_x} {
 }
 
 # Rows, bottom up: VSS rail and substrate tap, M1 (W 1), the EN and ENB gate contacts, M2
-# (W 2), n-well tap and VDD rail.
+# (W 1), n-well tap and VDD rail.
 set n_bottom 0.68
 set n_top 1.68
 set en_y 1.955
 set enb_y 2.445
 set p_bottom 2.77
-set p_top 4.77
+set p_top 3.77
 set nwell_bottom 2.2
+
+# The core places this cell by its outline, pins and met2 lines, so the height stays at what
+# the 2 um pfet needed and the space above M2 is left empty.
 set height 5.45
 
 # Columns: A on the left, B on the right, the gates aligned on the B side so that both B

@@ -95,7 +95,9 @@ module ashkip_ctrl (
     // saturated at +-3, because from 2 with two bits left it can no longer come back within 3.
     assign distance_next = 5'sd2 * distance + $signed({4'd0, cmp}) - $signed({4'd0, |(bit_select & dout)});
 
-    always_ff @(posedge main_clock or negedge rst_n)
+    // distance and cmp_out hold through the windowed frames' sleeping cycles, so they take the
+    // SAR register's gated clock
+    always_ff @(posedge sar_clock or negedge rst_n)
         if (!rst_n)
             distance <= 3'sd0;
         else if (cycle == 4'd1)
@@ -203,7 +205,7 @@ module ashkip_ctrl (
                                    window_next[3:0] == 4'h0 && (narrow_frame || window_next[5:4] == 2'b00));
 
     // decision and result
-    always_ff @(posedge main_clock or negedge rst_n)
+    always_ff @(posedge sar_clock or negedge rst_n)
         if (!rst_n)
             cmp_out <= 1'b0;
         else if (evaluate)

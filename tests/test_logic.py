@@ -73,12 +73,12 @@ def test_late_cmp_out_fails(project, tmp_path):
 def test_reset_test_sees_register_without_reset(project, tmp_path, register):
     rtl = project / RTL
     if register == "cmp_out":
-        edit(rtl, """    always_ff @(posedge main_clock or negedge rst_n)
+        edit(rtl, """    always_ff @(posedge sar_clock or negedge rst_n)
         if (!rst_n)
             cmp_out <= 1'b0;
         else if (evaluate)
             cmp_out <= cmp;
-""", """    always_ff @(posedge main_clock)
+""", """    always_ff @(posedge sar_clock)
         if (evaluate)
             cmp_out <= cmp;
 """)

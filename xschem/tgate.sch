@@ -19,7 +19,7 @@ C {lab_pin.sym} -20 0 0 1 {name=l2 lab=EN}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=B}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {lvt: plain nfet_01v8 gives 80 kOhm near 0.8 V at ss_cold} 70 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M2 L=0.35 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M2 L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -27,4 +27,4 @@ C {lab_pin.sym} 20 170 0 0 {name=l5 lab=A}
 C {lab_pin.sym} -20 200 0 1 {name=l6 lab=ENB}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=B}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VDD}
-T {L at the lvt minimum; pair is 14 kOhm worst at ss_cold, 15 ns on 32 units} 70 190 0 0 0.2 0.2 {}
+T {W 1 to keep the ENB load small, L at the lvt minimum; pair is 28 kOhm worst at ss_cold, 31 ns on 32 units} 70 190 0 0 0.2 0.2 {}

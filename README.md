@@ -24,11 +24,12 @@ for six cycles. NARROW marks its result.
 ## Results
 
 The figures below come from `signoff run signoff/ashkip.toml`, run by `.ci/run` on a clean clone
-of this revision, which ends in SIGNOFF PASS. Every leaf cell of the core is drawn: the
-capacitor array `cdac_half`, the comparator, the reference switch `dac_switch`, the sampling
-switch `tgate` and the top-plate reset `top_reset`, and every bench that holds one simulates
-its extracted netlist (Layout). The levels above the leaves are hand-written SPICE, with kit
-cells for the code and clock drivers and estimated wire loads for the routes between the blocks.
+of this revision. The whole core is drawn: the capacitor array `cdac_half`, the comparator, the
+reference switch `dac_switch`, the sampling switch `tgate` and the top-plate reset `top_reset`,
+each by its own script, and the core `ashkip_core` that places them with its kit cells and draws
+the routes between them (Layout). Every bench that holds a leaf simulates its extracted netlist,
+and the routes between the blocks come from the drawn core's extraction. The levels above the
+leaves are hand-written SPICE, with kit cells for the code and clock drivers.
 The whole-converter benches `conv`, `dc`, `dacforce`, `quiet` and `model_dc` run the control
 co-simulated, and `power` runs it as kit transistors (see Control views below). In the
 co-simulated decks the outputs are loaded with the input capacitance of a kit flip-flop
@@ -149,6 +150,7 @@ in Magic and in the kit's KLayout deck, LVS matched, and each bit's extracted ca
 | `dac_switch_pmos_long` | VREFP switch of `dac_switch` drawn 15 um long instead of 0.15 um, schematic and layout | sndr (model), and on_resistance of `signoff/dac_switch.toml` |
 | `cmp_out_late` | CMP_OUT registered one cycle late | logic_bench, 24,006 failed comparisons |
 | `cdac_row_strap_missing` | a top-plate strap of the array left off | LVS of `cdac_half` |
+| `core_shield_strap_lost` | the strap of the TOPP shield plane to VSS drawn on the TOPN side, so the TOPP shield floats | top_plate_balance of `signoff/ashkip_core.toml`, 0.213 to 0.294 unit |
 
 The comparator bench `comp_tran` gives a decision time at 0.1 LSB overdrive of 13.9 ns at tt,
 21.0 ns at ss_cold and 11.2 ns at ff_hot on the extracted comparator, with no wrong decision, and
@@ -157,8 +159,9 @@ extracted arrays. The schematic decided in 7.55, 9.71 and 6.06 ns. The wiring of
 latch doubles the time and raises the energy of a decision from 579 to 898 fJ at ff_hot, both
 within their budgets of 50 ns and about 960 fJ (Layout, Comparator).
 
-Each drawn leaf has its own configuration, and each ends in SIGNOFF PASS in `.ci/run`: DRC clean
-in Magic and in the kit's KLayout deck, LVS matched, and its one row on the extracted block.
+Each drawn leaf and the core have their own configuration, and each ends in SIGNOFF PASS in
+`.ci/run`: DRC clean in Magic and in the kit's KLayout deck, LVS matched, and its one row on the
+extracted block.
 
 | block | row | limit | tt | ss_cold | ff_hot | area |
 |---|---|---|---|---|---|---|
@@ -166,13 +169,16 @@ in Magic and in the kit's KLayout deck, LVS matched, and its one row on the extr
 | `comparator` | offset_sigma, input-referred offset over 20 fixed-seed mismatch samples | at most 3 mV | 1.73 mV | | | 1,141.6 um2 |
 | `comparator` | decision_time (stretch), 0.1 LSB overdrive | at most 50 ns | | 21.1 ns | | |
 | `dac_switch` | on_resistance, worse of VREFP and VREFN | at most 19 kOhm | 4.90 kOhm | 5.73 kOhm | 4.10 kOhm | 25.0 um2 |
-| `tgate` | on_resistance, worst from 0 to 1.5 V | at most 65 kOhm | 4.33 kOhm | 16.8 kOhm | 2.91 kOhm | 13.0 um2 |
+| `tgate` | on_resistance, worst from 0 to 1.5 V | at most 65 kOhm | 8.35 kOhm | 28.1 kOhm | 5.49 kOhm | 13.0 um2 |
 | `top_reset` | leakage, plates 0.1 V from VDD and VSS | at most 0.5 nA | 0.0036 nA | 0.0029 nA | 0.074 nA | 53.8 um2 |
+| `ashkip_core` | top_plate_balance, difference of the two top plates' total capacitance | at most 0.1 unit | 0.00038 | 0.00047 | 0.00092 | 86,896 um2 |
 
-The limits of the leaves' rows are the project's own, each derived in its configuration from the
-converter's settling, tracking, offset and leakage budgets. The wire-load estimates in
-spice/wireloads.spice cover only the routes between the blocks. None of them stood for wiring
-inside a leaf, so none was removed when the leaves were drawn.
+The limits of these rows are the project's own, each derived in its configuration from the
+converter's settling, tracking, offset and leakage budgets. The core is checked as a whole in its
+own configuration (Layout, Core), and `scripts/core_wireloads.py` writes the routes that it
+draws between the blocks, leaves and arrays excluded, into the `wireloads` subcircuit that every
+bench includes (build/core/wireloads.spice). They replaced estimates of 30 fF a top plate and
+10 fF a bottom net, and read 14 fF a top plate and 1.6 to 13 fF a bottom net.
 
 The control synthesises to 298 kit cells, within its budget of 300, and the flow brings it to
 378. Each flow corner is timed in its own OpenROAD session, on wires extracted with the kit's
@@ -193,7 +199,8 @@ takes 29 minutes 11 seconds on a clean clone (see Run time).
 
 | document | contents |
 |---|---|
-| doc/layout.md | placement, matching, routing, sign-off and parasitics of the drawn blocks |
+| doc/layout.md | placement, matching, routing, sign-off and parasitics of the drawn blocks and the core |
+| doc/energy.md | where the power goes, by supply, group and bottom net, and the budget toward 6 uW |
 | doc/crossings.md | the blocks' shortest benches at the crossings of the operating range |
 | doc/review_runs.md | one-off runs for the design review: older MIM mismatch figure (R1), unbalanced comparator (R3) |
 | doc/views.md | the two views of the control compared cycle by cycle, the frame length under two solver settings, the input-step sweep, the full-scale steps into a windowed frame and the far forced code |
@@ -231,7 +238,7 @@ past both edges where the count had been lost and counted every cycle.
 | `xschem/` | leaf cells: `tgate`, `top_reset`, `dac_switch`, `comparator`, `cdac_half` |
 | `scripts/gen_cdac_half.py` | writes the regular `cdac_half` schematic, committed beside it |
 | `layout/cdac_half.tcl` | Magic Tcl script that draws the array and prints its placement table |
-| `spice/` | hand-written upper levels: `ashkip_core`, `ashkip`, `wireloads`, and the co-simulated control view |
+| `spice/` | hand-written upper levels: `ashkip_core`, `ashkip`, and the co-simulated control view |
 | `rtl/ashkip_ctrl.sv` | the control, synthesised by Yosys to sky130_fd_sc_hd |
 | `sim/` | the wrapper that gives the gate netlist one input and one output vector for d_cosim |
 | `model/` | real-number model of the analog core, its testbenches and the block decks that set its parameters |
@@ -240,9 +247,9 @@ past both edges where the count had been lost and counted every cycle.
 | `benches/` | ngspice decks of the sign-off benches |
 | `ashkip_meas/` | measurement package (codes, expected codes, quiet-mode results, DNL, DAC thresholds and decisions, latch resolution, power and comparator energy, spectra and histograms, the model and flow benches) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `crossings/`, `review/`, `views/` | configurations and decks run outside CI: the crossings, the review runs, and the view comparison with the step sweep |
+| `crossings/`, `review/`, `views/`, `breakdown/` | configurations and decks run outside CI: the crossings, the review runs, the view comparison with the step sweep, and the power breakdown |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
-| `doc/` | records listed above, and a picture of the array |
+| `doc/` | records listed above, and pictures of the drawn blocks |
 
 ## Commands
 
@@ -255,10 +262,12 @@ past both edges where the count had been lost and counted every cycle.
     make model      # the real-number model at ss_cold, parameterised from block runs
     make logic      # the logic bench and the reset test in Icarus
     make flow       # the control through the OpenROAD flow, with its slack at slow and fast corners
+    make breakdown  # the power bench at tt with each supply split by group (about 20 minutes)
 
 `make` alone netlists the leaf cells into build/xschem, synthesises the control into build/ctrl
-and builds its Icarus image there, writes the dacforce stimulus into build/stim and draws the
-array into build/layout. Nothing under build/ is committed.
+and builds its Icarus image there, writes the dacforce stimulus into build/stim, draws the leaves
+and the core into build/layout, and writes the core's schematic without its wire loads and the
+wire loads from its layout into build/core. Nothing under build/ is committed.
 
 ## Tools
 

@@ -87,7 +87,8 @@ all four crossings, one thread a run, with the machine shared.
 
 Each drawn leaf's own bench ran at the four crossings on its extracted layout, through
 `scripts/crossings.sh LEAF:BENCH` (comparator:decision, dac_switch:ron, tgate:track,
-top_reset:leak). The comparator's offset row has mismatch samples only, so at the crossings the
+top_reset:leak). The dac_switch and tgate rows were run again after the gates of dac_switch
+and the tgate's pfet were sized down (its reference switches M9 and M10 are unchanged). The comparator's offset row has mismatch samples only, so at the crossings the
 comparator runs its decision-time bench. `comp_tran` and `comp_noise` of the converter were run
 again at the same time, on the extracted comparator.
 
@@ -101,10 +102,10 @@ again at the same time, on the extracted comparator.
 | `ff_hot_vdd_low` | `dac_switch` | on-resistance, worse of VREFP and VREFN | 3.92 kOhm | at most 19 kOhm |
 | `ss_cold_rc_low` | `dac_switch` | on-resistance, worse of VREFP and VREFN | 5.73 kOhm | at most 19 kOhm |
 | `ff_hot_rc_high` | `dac_switch` | on-resistance, worse of VREFP and VREFN | 4.10 kOhm | at most 19 kOhm |
-| `ss_cold_vdd_high` | `tgate` | worst on-resistance, 0 to 1.5 V | 4.60 kOhm | at most 65 kOhm |
-| `ff_hot_vdd_low` | `tgate` | worst on-resistance, 0 to 1.5 V | 4.26 kOhm | at most 65 kOhm |
-| `ss_cold_rc_low` | `tgate` | worst on-resistance, 0 to 1.5 V | 16.8 kOhm | at most 65 kOhm |
-| `ff_hot_rc_high` | `tgate` | worst on-resistance, 0 to 1.5 V | 2.91 kOhm | at most 65 kOhm |
+| `ss_cold_vdd_high` | `tgate` | worst on-resistance, 0 to 1.5 V | 9.14 kOhm | at most 65 kOhm |
+| `ff_hot_vdd_low` | `tgate` | worst on-resistance, 0 to 1.5 V | 7.82 kOhm | at most 65 kOhm |
+| `ss_cold_rc_low` | `tgate` | worst on-resistance, 0 to 1.5 V | 28.1 kOhm | at most 65 kOhm |
+| `ff_hot_rc_high` | `tgate` | worst on-resistance, 0 to 1.5 V | 5.49 kOhm | at most 65 kOhm |
 | `ss_cold_vdd_high` | `top_reset` | leakage, plates 0.1 V from the rails | 0.0046 nA | at most 0.5 nA |
 | `ff_hot_vdd_low` | `top_reset` | leakage, plates 0.1 V from the rails | 0.069 nA | at most 0.5 nA |
 | `ss_cold_rc_low` | `top_reset` | leakage, plates 0.1 V from the rails | 0.0029 nA | at most 0.5 nA |

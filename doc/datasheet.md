@@ -174,19 +174,25 @@ corner, and by 0.20 LSB for one windowed input at ss_cold.
 
 ## Power
 
-Power is measured at tt over the full and the windowed frame that follow reset, in the
-transistor view of the control (`power`).
+Power is measured at tt over the full and the windowed frame that follow reset, at code 411, in
+the transistor view of the control (`power`). The groups come from the one-off breakdown run of
+the same bench with each supply split by group (`make breakdown`, Energy, Breakdown), on the
+extracted leaves and the drawn routes.
 
-| supply | power | contents |
+| supply | power | largest parts |
 |---|---|---|
-| VREFP, VREFN | 5.80 uW | charge of the array bottom plates and their wiring |
-| VDDD | 2.43 uW | control logic and switch drivers |
+| VREFP, VREFN | 5.77 uW | array capacitors and top plate 4.46, array wiring between bottom nets 0.69, array wiring to VSS 0.58 |
+| VDDD | 2.08 uW | control registers 0.88, control logic 0.48, control clock gates 0.35, core drivers and switch gates 0.36 |
 | VDDA | 0.51 uW | comparator and its clock buffer |
-| total | 8.73 uW | |
+| total | 8.36 uW | |
 
-VDDD was 2.09 uW before the quiet logic was added. Its 52 cells are clocked in every frame even
-with QUIET low, as in this measurement. With the schematic leaves VDDA took 0.33 uW and VDDD
-2.31 uW; the wiring of the drawn comparator and switches adds the rest.
+The mode and result registers of the control are clocked only where a frame ends, which took
+VDDD from 2.43 to 2.08 uW. With the schematic leaves VDDA took 0.33 uW, and the drawn
+comparator's wiring adds the rest. The goal of 6 uW at tt, beyond the specification, is not met
+(Energy, Budget).
+
+The Walden figure of merit, P / (2^ENOB fs), is 86 fJ a conversion step at tt, from the model's
+ENOB of 9.86 bit on the specification's sine (`model`, tt) and the 8.36 uW of `power`.
 
 A windowed conversion takes 0.575 of a full conversion's comparator energy at code 411, each
 frame's energy counted from its cycle 1 to the next frame's. Gating alone would give 0.6,

@@ -354,3 +354,19 @@ runs of the schematic at tt unless a line says otherwise.
 - Cause: `gds read` of a missing file only warns.
 - Fix: the core's script stops with a message if any leaf's GDS is missing, and the Makefile
   builds the leaves before the core.
+
+## dac_switch at minimum width: trials unsettled at ss_cold
+
+- Seen: with every device of dac_switch at 0.42 um, M9 included, the switch's own bench met its
+  row (14.6 kOhm against 19 at ss_cold) and settled its plate in 282 ns of the 380 ns it has.
+  In the converter, `model_dc` at ss_cold then read trial_noise_ratio 10.2 (at most 1.6) and
+  trial_settling 0.069 LSB, and `dc` at ss_cold read one code 1 LSB off (one-off `signoff sim`
+  runs of both benches).
+- Cause: not traced in full. The switch's bench loads it with one switch's share of the array
+  and its worst wiring and times one step alone. In the converter the narrow M9 left the trials
+  short of the settled values that the model assumes, so its margin in the bench does not carry
+  over.
+- Fix: M9 and M10 keep their widths (1 um and 0.5 um). Only the NAND and NOR gates, which each
+  drive one switch gate, went to the minimum width. On the way, with M9 narrow, the via from its
+  source strap onto the VREFP line lost its met1 enclosure (via.5a), and the strap now runs
+  0.16 um past the via.

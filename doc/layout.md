@@ -360,17 +360,21 @@ Only VSS taps the substrate. VREFN reaches the sources of M10 alone and has no t
 
 The cell is 5.23 um wide between its side edges and 4.40 um tall between the outer edges of
 its rails. From left to right it holds the NAND (M1 to M4), the two reference switches (M9 over
-M10) and the NOR (M5 to M8). The NAND and NOR each share one diffusion strip per row, with the
-inner node of the series pair left without a contact. The gates sit 0.69 um apart, so that the
-li of a contact column and the li of a gate contact 0.345 um away can lie at the same height.
-The gate contacts of the inputs sit in the gap between the rows, and UPB and DOWN cross the gap
-in li to the gates of M9 and M10, whose poly is split at that column.
+M10) and the NOR (M5 to M8). Every device is one finger of length 0.15 um. The gates are at the
+minimum width of 0.42 um, M9 is 1 um wide and M10 0.5 um. The n row is aligned on its bottom edge at
+y 0.68 and the p row on its top edge at y 3.72, and the widths are set by variables at the top of
+the script. The NAND and NOR each share one diffusion strip per row, with the inner node of the
+series pair left without a contact. The gates sit 0.69 um apart, so that the li of a contact
+column and the li of a gate contact 0.345 um away can lie at the same height. The gate contacts
+of the inputs sit in the gap between the rows, and UPB and DOWN cross the gap in li to the
+gates of M9 and M10, whose poly is split at that column.
 
 M9 and M10 have their sources on the left and share the BOT column on the right, where each
 drain diffusion is the minimum 0.285 um past its gate. A single met1 strap joins the two drains
 and carries the BOT pin. If M9 and M10 end at different places, as under the planted fault
 below, the strap takes a jog in the gap between the rows. M9's gate contact ends flush with the
-gate on the right, so that a long gate leaves no poly notch.
+gate on the right, so that a long gate leaves no poly notch. The VREFP and VREFN sources reach
+their met2 lines through a met1 strap at x 2.40.
 
 | pin | layer | position (um) |
 |---|---|---|
@@ -383,17 +387,24 @@ gate on the right, so that a long gate leaves no poly notch.
 | VDD | met1 rail | y 3.92 to 4.40 |
 | BOT | met1 strap at x 2.96 | y 0.68 to 3.72 |
 
-D is shared only by the switches of one bit, so its line stops short of both edges.
+D is shared only by the switches of one bit, so its line stops short of both edges. The core
+places the cell by this outline and these pins, so a change of device size must leave them in
+place.
 
 ### tgate
 
 The cell is 2.06 um wide and 5.45 um tall. M1 (lvt nfet, W 1, L 0.15) sits above VSS and M2
-(lvt pfet, W 2, L 0.35) below VDD, each as a single finger. A is on the left and B on the
-right of both devices. The nfet gate is aligned to the B side of the pfet gate, so that both
-B diffusions are the minimum 0.285 um long and the extra length of the narrow gate falls on A.
-A and B are met1 straps from the nfet to the pfet. The gate contacts of EN and ENB sit in the
-gap between the rows, one above the other, and their li runs right under the B strap to the
-vias onto their met2 lines.
+(lvt pfet, W 1, L 0.35) above the gate contacts, each as a single finger. A is on the left and B
+on the right of both devices. The nfet gate is aligned to the B side of the pfet gate, so that
+both B diffusions are the minimum 0.285 um long and the extra length of the narrow gate falls on
+A. A and B are met1 straps from the nfet to the pfet. The gate contacts of EN and ENB sit in the
+gap between the rows, one above the other, and their li runs right under the B strap to the vias
+onto their met2 lines.
+
+M2 keeps the bottom edge (y 2.77) that it had at W 2, and the 1.27 um between its top edge and
+the n-well tap is left empty. The outline, the pins and the met2 lines stay where they were,
+because the core places the cell by them, turned over onto the dac_switch's VDD rail with the tap
+contacts of both cells on the same points.
 
 | pin | layer | position (um) |
 |---|---|---|
@@ -402,28 +413,45 @@ vias onto their met2 lines.
 | ENB | met2 line | y 2.295 to 2.595 |
 | A | met2 line | y 3.55 to 3.85 |
 | VDD | met1 rail | y 4.97 to 5.45 |
-| B | met1 strap at x 0.96 | y 0.70 to 4.75 |
+| B | met1 strap at x 0.96 | y 0.70 to 3.75 |
+
+M2 is 1 um wide to keep the load on ENB small. ENB drives the pfet gates of all 84 sampling
+switches from VDDD in every frame, and at W 1 their gate area is 29.4 um2 in all instead of
+58.8 um2. The price is a higher on-resistance in the middle of the input range, where both
+devices are weak, but the tracking still settles well inside its window (Sign-off below).
 
 ### Matching and parasitics
 
 Neither cell needs matching. Every device is drawn at the schematic's size as one finger.
 
-The extracted wiring of BOT is 0.91 fF in all, and that of the tgate's B is 1.10 fF, of which
-0.48 fF couples to A. The drain junctions on BOT are 0.285 um2 of p+ and 0.143 um2 of n+, and
-those on B 0.285 um2 of n+ and 0.57 um2 of p+. Against the 1.8 pF that a switch drives, both
+The extracted wiring of BOT is 0.80 fF in all, and that of the tgate's B is 0.83 fF, of which
+0.35 fF couples to A. The drain junctions on BOT are 0.120 um2 of p+ and 0.120 um2 of n+, and
+those on B 0.285 um2 of n+ and 0.285 um2 of p+. Against the 1.8 pF that a switch drives, both
 are negligible.
+
+The inputs of the dac_switch load the code drivers and the HOLD and HOLDB lines. A one-off
+transient run on the extracted cell at tt (not part of CI) measured the charge drawn by a 1.8 V
+rising edge with the other inputs static, divided by 1.8 V.
+
+| input | other inputs | capacitance |
+|---|---|---|
+| D | HOLD high, HOLDB low | 4.67 fF |
+| HOLD | D low, HOLDB high | 2.53 fF |
+| HOLDB | D low, HOLD low | 3.04 fF |
+
+These figures include the cell's own share of the met2 lines.
 
 ### Sign-off
 
-`signoff run signoff/dac_switch.toml -j 2` and `signoff run signoff/tgate.toml -j 2` end in
-SIGNOFF PASS, in about 6 s and 4 s.
+`signoff run signoff/dac_switch.toml -j 1` ends in SIGNOFF PASS in about 22 s, planted fault
+included, and `signoff run signoff/tgate.toml -j 1` in about 5 s.
 
 | check | dac_switch | tgate |
 |---|---|---|
 | DRC, Magic full rules and the kit's KLayout deck | no violation | no violation |
 | LVS, Magic extraction and netgen | 10 devices and 8 ports match | 2 devices and 6 ports match |
 | area (bounding box with implants) | 25.02 um2 | 12.97 um2 |
-| extracted wiring | 9.07 fF | 3.82 fF |
+| extracted wiring | 9.44 fF | 3.43 fF |
 
 Both benches load the switch with 32 kit MIM units of 4 x 4 um to ground and 0.49 pF of
 wiring, which is B5's extracted bottom wiring to VSS, to the other bits and to TOP (483 fF)
@@ -435,31 +463,42 @@ held at its reference, and the settling time from a D step with the plate starti
 other reference. The plate counts as settled within 1/5120 of its step, which is 0.1 LSB of the
 largest step that the top plate can make (512 LSB).
 
-| dac_switch, extracted | tt | ss_cold | ff_hot |
+| dac_switch, extracted (`signoff run signoff/dac_switch.toml`) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | on_resistance (row, at most 19 kOhm), to VREFP | 4.90 kOhm | 5.73 kOhm | 4.10 kOhm |
 | on-resistance to VREFN | 1.94 kOhm | 2.06 kOhm | 2.03 kOhm |
-| settling to VREFP | 80.5 ns | 111.2 ns | 58.8 ns |
-| settling to VREFN | 32.6 ns | 42.5 ns | 28.6 ns |
+| settling to VREFP | 80.6 ns | 111.3 ns | 58.8 ns |
+| settling to VREFN | 32.8 ns | 42.7 ns | 28.8 ns |
+
+The NAND and NOR each drive one switch gate, so they are drawn at the minimum width. Before
+this sizing, with the gates at 0.84 and 1.68 um, D loaded its driver with 6.96 fF, HOLD with
+3.44 fF and HOLDB with 4.31 fF. M9 and M10 keep their widths. At 0.42 um, M9 settled its own
+bench's plate in 281.6 ns at ss_cold, but in the converter the trials of a conversion at
+ss_cold then left the model by up to ten times the comparator noise (Design failures, dac_switch
+at minimum width).
 
 `benches/tgate_track.sp` sweeps A from 0 to 1.5 V in 10 mV steps with B 1 mV above it, and
-tracks a plate from 0 V to an input at 1.5 V, back to 0 V, and then from 0 V to 0.83 V, each
-for 1.2 us through 1 kOhm.
+tracks a plate from 0 V to an input at 1.5 V, back to 0 V, and then from 0 V to 0.86 V, each
+for 1.2 us through 1 kOhm. The figures below are from `signoff run signoff/tgate.toml -j 1` on
+the extracted cell.
 
 | tgate, extracted | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| on_resistance (row, at most 65 kOhm), worst over A | 4.33 kOhm | 16.84 kOhm | 2.91 kOhm |
-| tracking error after 1.2 us | 1.2e-6 LSB | 1.5e-6 LSB | 5.0e-6 LSB |
+| on_resistance (row, at most 65 kOhm), worst over A | 8.35 kOhm | 28.05 kOhm | 5.49 kOhm |
+| tracking error after 1.2 us | 1.6e-6 LSB | 1.3e-6 LSB | 3.3e-6 LSB |
 
-At ss_cold the resistance of the tgate peaks at 0.83 V. The tracking errors are at the
-resolution of the simulation. A one-off run of the same deck with a crossing measure added
-(not part of CI) found that the plate comes within 0.1 LSB of a full 1.5 V step in 61 ns at
-ss_cold, well inside the window.
+At ss_cold the resistance of the tgate peaks at 0.86 V (28.05 kOhm), where the bench's third
+window ends. The tracking errors are at the resolution of the simulation. One-off runs of the
+same deck with crossing measures added (not part of CI), on the extracted cell at ss_cold, found
+that the plate comes within 0.1 LSB of a full 1.5 V step in 109 ns and of a step from 0 V to
+0.86 V in 315 ns, well inside the 1.2 us window. With the pfet 2 um wide these were 61 ns and,
+to 0.83 V, 196 ns.
 
 The schematics read higher than the extracted layout, because the kit's symbols give every
 device 0.29/W squares of source and drain resistance, which Magic's extraction does not. With
-`signoff sim ... --schematic` at ss_cold, the dac_switch reads 6.28 kOhm to VREFP, 2.44 kOhm to
-VREFN and 120.4 ns of settling, and the tgate 16.99 kOhm.
+`signoff sim signoff/dac_switch.toml ron --schematic` at ss_cold, the dac_switch reads
+6.28 kOhm to VREFP, 2.44 kOhm to VREFN and 120.5 ns of settling, and with the same command on
+the tgate's configuration the tgate reads 28.43 kOhm.
 
 ### Planted fault
 
@@ -469,7 +508,7 @@ dac_switch configuration passes DRC and LVS (M9 extracted with l=15) and fails i
 
 | dac_switch under the fault, extracted | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| on_resistance (at most 19 kOhm) | 449.9 kOhm | 428.0 kOhm | 471.2 kOhm |
+| on_resistance (at most 19 kOhm) | 449.9 kOhm | 428.0 kOhm | 470.8 kOhm |
 | settling to VREFP | not within 400 ns | not within 400 ns | not within 400 ns |
 
 ## Top-plate reset
