@@ -41,8 +41,9 @@ mode, drawn leaves, drawn core) before it was built.
        co-simulated outputs loaded by the flip-flops' input capacitance and trapezoidal
        integration it was 1,598 s (26 minutes 38 seconds). With every leaf drawn and extracted
        it was 2,105 s (35 minutes 5 seconds), bound by CPU. With shorter comparator offset runs, KLU
-       in ``dnl``, the block runs at once and pytest beside the sign-off runs it is 1,751 s
-       (29 minutes 11 seconds).
+       in ``dnl``, the block runs at once and pytest beside the sign-off runs it was 1,751 s
+       (29 minutes 11 seconds). With the drawn core, its routes in every bench and the resized
+       switches it is 1,916 s (31 minutes 56 seconds), over the aim of 30 minutes. Open.
    * - R3
      - A threshold bracketed at 2 LSB is lost to a 3 mV comparator offset in most 20-sample runs.
      - a bench can't measure
@@ -270,7 +271,8 @@ mode, drawn leaves, drawn core) before it was built.
        by group of blocks and each bottom net by branch. It found the 0.84 uW mostly in the
        array's own wiring between bottom nets (0.69 uW), with the routes and the switch and
        sampling junctions at 0.07 uW together, and the control's registers and clocks at
-       1.61 of VDDD's 2.43 uW.
+       1.61 of VDDD's 2.43 uW. The cuts that followed took the total at tt from 8.73 to
+       8.23 uW, and the goal of 6 uW stands in signoff/pending.
      - ``make breakdown`` (power bench at tt with the supplies split), recorded in the energy
        breakdown (Energy, Breakdown).
    * - R26

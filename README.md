@@ -43,20 +43,20 @@ The specification's rows:
 | row | figure | limit | tt | ss_cold | ff_hot | from | bench |
 |---|---|---|---|---|---|---|---|
 | sndr | SNDR, -0.5 dBFS sine at 1028.3 Hz, 8192 conversions with reduced switching | at least 56 dB | 61.13 dB | 61.28 dB | 60.88 dB | model | `model` |
-| sfdr (stretch) | SFDR of the same record | at least 70 dB | 83.40 dB | 83.19 dB | 84.68 dB | model | `model` |
-| enob_hot (stretch) | ENOB of the same record at 125 C | at least 9.3 bit | 9.824 bit | 9.838 bit | 9.821 bit | model | `model` |
+| sfdr (stretch) | SFDR of the same record | at least 70 dB | 83.19 dB | 83.15 dB | 84.70 dB | model | `model` |
+| enob_hot (stretch) | ENOB of the same record at 125 C | at least 9.3 bit | 9.826 bit | 9.838 bit | 9.821 bit | model | `model` |
 | conversion, conversion_tt | worst code error, sine near the window limit, a step beyond the window and back | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | transistors | `conv` |
 | dc_codes | worst code error, codes 5, 301, 722 and 1018, full and windowed, and FULL high | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | transistors | `dc` |
-| dac_force | worst flip error at the major carries from the DAC thresholds, common offset removed | at most 1 LSB | 0.057 LSB | 0.061 LSB | 0.053 LSB | transistors | `dacforce` |
-| dnl_carries | worst DNL at the four major carries, 20 fixed-seed mismatch samples | at most 0.8 LSB | 0.118 LSB | | | transistors | `dnl` |
+| dac_force | worst flip error at the major carries from the DAC thresholds, common offset removed | at most 1 LSB | 0.049 LSB | 0.054 LSB | 0.044 LSB | transistors | `dacforce` |
+| dnl_carries | worst DNL at the four major carries, 20 fixed-seed mismatch samples | at most 0.8 LSB | 0.096 LSB | | | transistors | `dnl` |
 | comp_noise | comparator input-referred noise, .noise estimate, loaded by the extracted array | at most 0.8 mV rms | 0.230 mV | 0.180 mV | 0.311 mV | transistors | `comp_noise` |
-| power | total power at 104 kS/s, reference charge included | at most 20 uW | 8.73 uW | | | transistors | `power` |
-| comp_energy | comparator energy of a windowed conversion over a full one, code 411 | at most 0.70 | 0.575 | | | transistors | `power` |
+| power | total power at 104 kS/s, reference charge included | at most 20 uW | 8.23 uW | | | transistors | `power` |
+| comp_energy | comparator energy of a windowed conversion over a full one, code 411 | at most 0.70 | 0.569 | | | transistors | `power` |
 | model_match | worst code difference between the model and the transistors on the `dc` inputs | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | both | `model_dc` |
 | logic_bench, logic_compared | failed comparisons of the logic bench, and conversions compared | 0, at least 1000 | 0, 6094 | | | RTL and model | `logic` |
 | logic_reset | outputs unknown after reset, gate netlist | 0 | 0 | | | gates | `logic` |
 | flow_routed | routing violations of the control | 0 | 0 | | | OpenROAD | `flow` |
-| flow_setup, flow_hold | worst slack after routing, slow and fast corners, 5 % derate | at least 0 ns | 47.92 ns, 0.285 ns | | | OpenROAD | `flow` |
+| flow_setup, flow_hold | worst slack after routing, slow and fast corners, 5 % derate | at least 0 ns | 47.84 ns, 0.262 ns | | | OpenROAD | `flow` |
 
 The project's own rows, in signoff/ashkip.toml, which gate CI like the specification's:
 
@@ -65,15 +65,15 @@ The project's own rows, in signoff/ashkip.toml, which gate CI like the specifica
 | quiet_codes | worst code error with QUIET high: slow ramp with narrow frames, a step beyond the narrow window | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | transistors | `quiet` |
 | quiet_flags | results whose OVR differs from the ideal | 0 | 0 | 0 | 0 | transistors | `quiet` |
 | quiet_step | misses of the step: window edge, OVR, next full code exact | 0 | 0 | 0 | 0 | transistors | `quiet` |
-| quiet_energy | comparator energy of a narrow conversion over a full one, from VDDA | at most 0.45 | 0.407 | | | transistors | `quiet` |
-| comp_energy_sine | comparator energy of a windowed conversion over a full one, mean over the `conv` sine | at most 0.70 | 0.593 | | | transistors | `conv` |
+| quiet_energy | comparator energy of a narrow conversion over a full one, from VDDA | at most 0.45 | 0.406 | | | transistors | `quiet` |
+| comp_energy_sine | comparator energy of a windowed conversion over a full one, mean over the `conv` sine | at most 0.70 | 0.594 | | | transistors | `conv` |
 | dc_unresolved, conv_unresolved, dacforce_unresolved | comparator decisions with the latch nodes less than VDDA/2 apart 10 ns before the evaluation ends | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | transistors | `dc`, `conv`, `dacforce` |
 | dacforce_decided | carries whose CMP_OUT does not change between inputs 0.25 LSB either side of the DAC threshold | 0 | 0 | 0 | 0 | transistors | `dacforce` |
-| quiet_narrow_frames | narrow conversions of the specification's sine with QUIET high, of 4,096 windowed | at least 100 | 305 | 301 | 306 | model | `model` |
+| quiet_narrow_frames | narrow conversions of the specification's sine with QUIET high, of 4,096 windowed | at least 100 | 306 | 301 | 307 | model | `model` |
 | quiet_narrow_ovr | narrow conversions of that record with OVR | 0 | 0 | 0 | 0 | model | `model` |
-| quiet_sndr_change_db | SNDR of that record against QUIET low, magnitude | at most 0.2 dB | 0.060 dB | 0.015 dB | 0.027 dB | model | `model` |
-| model_trial_noise | rms of the model's top-plate difference less the transistors' at each trial, over the comparator noise | at most 1.6 | 1.158 | 1.225 | 1.053 | both | `model_dc` |
-| model_trial_settling | the model's settling residue less the transistors', on a 256 LSB step | at most 0.1 LSB | 0.009 LSB | 0.006 LSB | 0.012 LSB | both | `model_dc` |
+| quiet_sndr_change_db | SNDR of that record against QUIET low, magnitude | at most 0.2 dB | 0.052 dB | 0.007 dB | 0.010 dB | model | `model` |
+| model_trial_noise | rms of the model's top-plate difference less the transistors' at each trial, over the comparator noise | at most 1.6 | 1.156 | 1.225 | 1.053 | both | `model_dc` |
+| model_trial_settling | the model's settling residue less the transistors', on a 256 LSB step | at most 0.1 LSB | 0.009 LSB | 0.006 LSB | 0.011 LSB | both | `model_dc` |
 | flow_unconstrained | timing endpoints of the routed control left unconstrained | 0 | 0 | | | OpenROAD | `flow` |
 
 The rows at tt alone are stated at typical by the specification, or are taken beside such a row,
@@ -102,10 +102,10 @@ The `quiet` bench raises QUIET from reset and converts a ramp of 1 LSB a frame, 
 mid-code, so the frames run full, 6-bit, full, narrow, full, narrow and full. A +24 LSB step
 lands before the second narrow frame samples, which must read the window's upper edge with OVR,
 and the full frame after it must read the step exactly. The narrow frames evaluate the
-comparator 4 times against 10, and take 0.407 of a full frame's VDDA energy at tt. The sine
-record of `conv` gives a windowed-over-full ratio of 0.593. At code 411 (`power`) the full
+comparator 4 times against 10, and take 0.406 of a full frame's VDDA energy at tt. The sine
+record of `conv` gives a windowed-over-full ratio of 0.594. At code 411 (`power`) the full
 frame's decisions change the SR latch five times and the windowed frame's once, which is why
-comp_energy reads 0.575 there, below the 0.6 that gating alone gives. Each frame's comparator
+comp_energy reads 0.569 there, below the 0.6 that gating alone gives. Each frame's comparator
 energy runs from its cycle 1 to the next frame's, because the evaluation of its cycle 11 ends in
 the next frame's cycle 0 (Design failures, Comparator energy: frames bounded at their starts). A
 fit over the frames of `conv` on the schematic comparator, with the frames bounded at their
@@ -131,14 +131,25 @@ The windowed result saturates with OVR and the next full code is exact, but the 
 datasheet states the condition: a step of more than about 730 LSB between consecutive samples
 with the window on.
 
-Of the 8.73 uW, the references take 5.80 uW, the control and switch drivers on VDDD 2.43 uW and
-the comparator on VDDA 0.51 uW. With the schematic leaves the total was 8.42 uW (5.78, 2.31 and
-0.33 uW). The drawn comparator's wiring raised VDDA by half, and the switches' extracted gate
-wiring VDDD by 0.12 uW. VDDD had risen from 2.09 uW with the quiet logic, 52 more cells whose
-distance register and history are clocked in every frame, although QUIET is low in the `power`
-bench. The reference share is over its budget of 5 uW (Ashkip
-architecture, Blocks and budgets), because the drawn array's bottom wiring carries more
-capacitance to VSS than was estimated (Capacitor array layout, Extracted capacitance).
+Of the 8.23 uW, the references take 5.77 uW, the control and the core's drivers and switch gates
+on VDDD 1.95 uW and the comparator on VDDA 0.51 uW. Before the energy work the total was 8.73 uW
+(5.80, 2.43 and 0.51 uW). The control's mode and result registers now take a clock gate of their
+own that passes only the edge where a frame ends, the distance and CMP_OUT registers take the SAR
+register's gated clock, the switch gates of the reference switches are at the minimum width and
+the sampling switches' pfets half as wide, and the routes between the blocks are the drawn ones
+(Energy). A one-off breakdown run put 1.27 uW of the reference into the array's own bottom
+wiring, 0.58 uW to VSS and 0.69 uW between bottom nets.
+
+| supply | now at tt | budget toward 6 uW | what the budget needs |
+|---|---|---|---|
+| VREFP, VREFN | 5.77 uW | 3.4 uW | charge recycling between the P and N bottom plates, and the array's bottom wiring redrawn |
+| VDDD | 1.95 uW | 2.1 uW | met |
+| VDDA | 0.51 uW | 0.5 uW | the comparator's drawn wiring (127 fF) shortened |
+| total | 8.23 uW | 6.0 uW | |
+
+The goal of 6 uW is a project goal in signoff/ashkip.toml. It is not met, so it stands in
+signoff/pending and `signoff run signoff/ashkip.toml` ends in SIGNOFF OPEN. The reference share
+is also over its budget of 5 uW in the plan (Ashkip architecture, Blocks and budgets).
 
 The array's own sign-off, `signoff run signoff/cdac_half.toml`, ends in SIGNOFF PASS: DRC clean
 in Magic and in the kit's KLayout deck, LVS matched, and each bit's extracted capacitance within
@@ -185,15 +196,17 @@ The control synthesises to 298 kit cells, within its budget of 300, and the flow
 maximum RC rules at slow and its minimum RC rules at fast. cmp_clk is a generated clock on its
 port, the comparator decision is timed from it with 71.11 ns (21.11 ns of decision time at ss_cold
 on the drawn comparator and 50 ns for the SR latch and wiring), and the code outputs must reach the DAC 350 ns before
-cmp_clk rises. The worst setup slack, 47.92 ns at slow, is the path from the falling-edge track
-register to TRK. The worst hold slack, 0.285 ns at fast, is the CMP_OUT register holding its value
+cmp_clk rises. The worst setup slack, 47.84 ns at slow, is the path from the falling-edge track
+register to TRK. The worst hold slack, 0.262 ns at fast, is the CMP_OUT register holding its value
 through its own load multiplexer. No timing endpoint is left unconstrained. The output delay on
 cmp_clk is recorded but not timed, because OpenSTA forms no data path to a clock's own port.
 
 The datasheet (doc/datasheet.md) gives every figure with its conditions.
 
-Every row of the specification and every project row is met, and signoff/pending is empty. CI
-takes 29 minutes 11 seconds on a clean clone (see Run time).
+Every row of the specification and every project row is met. signoff/pending holds one item,
+the project's energy goal of 6 uW (above), so `signoff run signoff/ashkip.toml` ends in SIGNOFF
+OPEN and every other configuration in SIGNOFF PASS. CI took 1,916 s (31 minutes 56 seconds) on a
+clean clone, over the aim of 30 minutes (see Run time).
 
 ## Further records
 
@@ -280,9 +293,18 @@ that the tools are there and runs `make test`.
 
 ## Run time
 
-`.ci/run` took 1,751 s (29 minutes 11 seconds) of wall time on a clean clone at 7788b58 with an
-empty HOME on 8 cores, with nothing else running on the machine, and every configuration ended in
-SIGNOFF PASS. Installing the Python packages and building the netlists, the control and the five
+`.ci/run` took 1,916 s (31 minutes 56 seconds) of wall time on a clean clone at 6149b3f with an
+empty HOME on 8 cores, with nothing else running on the machine. This is over the aim of 30
+minutes. Its spec check of `signoff/ashkip.toml` took 1,799 s and its planted faults 104 s,
+pytest 268 s beside them, and the drawn core's own configuration 31 s and 26 s. Every bench ran
+longer than in the run below: `power` took 1,366 s from 398 s, `dacforce` 809 to 862 s and
+`quiet` 374 to 383 s. The reasons were not traced. The drawn routes, the resized switches and the
+core's configuration changed at once, and the machine is bound by CPU, so every extra run slows
+the rest.
+
+The run below is the last one under 30 minutes. `.ci/run` took 1,751 s (29 minutes 11 seconds) of
+wall time on a clean clone at 7788b58 with an empty HOME on 8 cores, with nothing else running on
+the machine, and every configuration ended in SIGNOFF PASS. Installing the Python packages and building the netlists, the control and the five
 layouts take a few seconds. pytest (8 workers) and the six sign-off configurations then run side
 by side, and `signoff run signoff/ashkip.toml` sets the time: its spec check took 1,665 s and its
 planted faults 81 s. pytest took 232 s beside them, the comparator's configuration 74 s for its

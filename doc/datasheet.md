@@ -137,7 +137,7 @@ VCM = 0.75 V, CLK at 1.248 MHz and a 1 kOhm source on each input. The corners ar
 corners, and typ is tt. Every figure comes from `signoff run signoff/ashkip.toml` through
 `.ci/run` unless the run column says otherwise. Every leaf cell of the core (the array, the
 comparator, the reference and sampling switches and the top-plate reset) is the extracted layout
-in every run, and the routes between them are estimated. Model figures come from the real-number model, whose
+in every run, and the routes between them come from the drawn core's extraction. Model figures come from the real-number model, whose
 parameters the same run took from the blocks at that corner.
 
 | parameter | conditions | min | typ | max | limit | from | run |
@@ -145,9 +145,9 @@ parameters the same run took from the blocks at that corner.
 | resolution | | | 10 bit | | | | |
 | conversion rate | 12 CLK cycles a conversion | | 104 kS/s | | | | |
 | SNDR | -0.5 dBFS, 1028.3 Hz, reduced switching | 60.88 dB (ff_hot) | 61.13 dB | 61.28 dB (ss_cold) | at least 56 dB at ss_cold | model | `model` |
-| SFDR | same record | 83.19 dB (ss_cold) | 83.40 dB | 84.68 dB (ff_hot) | at least 70 dB (stretch) | model | `model` |
-| ENOB | same record | 9.821 bit (ff_hot) | 9.863 bit | 9.888 bit (ss_cold) | | model | `model` |
-| ENOB at 125 C | same record, each corner's process and supply | 9.821 bit (ff_hot) | 9.824 bit | 9.838 bit (ss_cold) | at least 9.3 bit (stretch) | model | `model` |
+| SFDR | same record | 83.15 dB (ss_cold) | 83.19 dB | 84.70 dB (ff_hot) | at least 70 dB (stretch) | model | `model` |
+| ENOB | same record | 9.821 bit (ff_hot) | 9.862 bit | 9.888 bit (ss_cold) | | model | `model` |
+| ENOB at 125 C | same record, each corner's process and supply | 9.821 bit (ff_hot) | 9.826 bit | 9.838 bit (ss_cold) | at least 9.3 bit (stretch) | model | `model` |
 | DNL, code histogram | ramp, 16 conversions a code, every code | 0.19 LSB (ss_cold) | 0.25 LSB | 0.31 LSB (ff_hot) | | model | `model` |
 | INL, code histogram | same ramp, end points | 0.13 LSB (ss_cold) | 0.19 LSB | 0.19 LSB | | model | `model` |
 | missing codes | same ramp | | 0 | 0 | | model | `model` |
@@ -155,19 +155,19 @@ parameters the same run took from the blocks at that corner.
 | conversion code error | sine near the window limit, step beyond the window and back | 1 LSB | 1 LSB | 1 LSB | at most 2 LSB | transistors | `conv` |
 | code error with QUIET high | slow ramp with narrow frames, step beyond the narrow window | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB (project) | transistors | `quiet` |
 | unresolved comparator decisions | every evaluation of `dc`, `conv` and `dacforce` | 0 | 0 | 0 | 0 (project) | transistors | `dc`, `conv`, `dacforce` |
-| DNL at the major carries | 20 fixed-seed mismatch samples, untrimmed | | | 0.118 LSB (tt) | at most 0.8 LSB | transistors | `dnl` |
-| DAC-force flip error | carries 128, 256, 512, 768, common offset removed | 0.053 LSB (ff_hot) | 0.057 LSB | 0.061 LSB (ss_cold) | at most 1 LSB | transistors | `dacforce` |
+| DNL at the major carries | 20 fixed-seed mismatch samples, untrimmed | | | 0.096 LSB (tt) | at most 0.8 LSB | transistors | `dnl` |
+| DAC-force flip error | carries 128, 256, 512, 768, common offset removed | 0.044 LSB (ff_hot) | 0.049 LSB | 0.054 LSB (ss_cold) | at most 1 LSB | transistors | `dacforce` |
 | comparator input-referred noise | .noise estimate at the evaluation operating point, inputs loaded by the extracted arrays | 0.180 mV (ss_cold) | 0.230 mV | 0.311 mV (ff_hot) | at most 0.8 mV rms | transistors | `comp_noise` |
 | comparator decision time | 0.1 LSB overdrive | 11.2 ns (ff_hot) | 13.9 ns | 21.0 ns (ss_cold) | | transistors | `comp_tran` in `model` |
-| total power | 104 kS/s, reference charge included | | 8.73 uW | | at most 20 uW | transistors | `power` |
-| comparator energy ratio | windowed over full conversion, code 411 | | 0.575 | | at most 0.70 | transistors | `power` |
-| comparator energy ratio | windowed over full conversion, mean over the `conv` sine | | 0.593 | | at most 0.70 (project) | transistors | `conv` |
-| comparator energy ratio | narrow over full conversion | | 0.407 | | at most 0.45 (project) | transistors | `quiet` |
-| narrow conversions | specification's sine with QUIET high, of 4,096 windowed | 301 (ss_cold) | 305 | 306 (ff_hot) | at least 100 (project) | model | `model` |
-| SNDR change with QUIET high | same sine, against QUIET low | 0.015 dB (ss_cold) | 0.060 dB | 0.060 dB (tt) | at most 0.2 dB (project) | model | `model` |
+| total power | 104 kS/s, reference charge included | | 8.23 uW | | at most 20 uW | transistors | `power` |
+| comparator energy ratio | windowed over full conversion, code 411 | | 0.569 | | at most 0.70 | transistors | `power` |
+| comparator energy ratio | windowed over full conversion, mean over the `conv` sine | | 0.594 | | at most 0.70 (project) | transistors | `conv` |
+| comparator energy ratio | narrow over full conversion | | 0.406 | | at most 0.45 (project) | transistors | `quiet` |
+| narrow conversions | specification's sine with QUIET high, of 4,096 windowed | 301 (ss_cold) | 306 | 307 (ff_hot) | at least 100 (project) | model | `model` |
+| SNDR change with QUIET high | same sine, against QUIET low | 0.007 dB (ss_cold) | 0.052 dB | 0.052 dB (tt) | at most 0.2 dB (project) | model | `model` |
 | model against transistors | worst code difference on the `dc` inputs | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | both | `model_dc` |
-| model against transistors, trials | rms of the top-plate difference less the transistors', over the comparator noise | 1.053 (ff_hot) | 1.158 | 1.225 (ss_cold) | at most 1.6 (project) | both | `model_dc` |
-| model against transistors, settling | the model's settling residue less the transistors', 256 LSB step | 0.006 LSB (ss_cold) | 0.009 LSB | 0.012 LSB (ff_hot) | at most 0.1 LSB (project) | both | `model_dc` |
+| model against transistors, trials | rms of the top-plate difference less the transistors', over the comparator noise | 1.053 (ff_hot) | 1.156 | 1.225 (ss_cold) | at most 1.6 (project) | both | `model_dc` |
+| model against transistors, settling | the model's settling residue less the transistors', 256 LSB step | 0.006 LSB (ss_cold) | 0.009 LSB | 0.011 LSB (ff_hot) | at most 0.1 LSB (project) | both | `model_dc` |
 
 The 1 LSB errors of `conv` are inputs just above a code transition, by 0.10 and 0.04 LSB at every
 corner, and by 0.20 LSB for one windowed input at ss_cold.
@@ -175,33 +175,33 @@ corner, and by 0.20 LSB for one windowed input at ss_cold.
 ## Power
 
 Power is measured at tt over the full and the windowed frame that follow reset, at code 411, in
-the transistor view of the control (`power`). The groups come from the one-off breakdown run of
-the same bench with each supply split by group (`make breakdown`, Energy, Breakdown), on the
-extracted leaves and the drawn routes.
+the transistor view of the control (`power`, CI). The largest parts come from the one-off
+breakdown run of the same bench with each supply split by group (`make breakdown`, Energy,
+Breakdown), made before the last cuts to VDDD (the switch gates, the sampling pfets and two more
+registers on a gated clock), which took VDDD from 2.08 to 1.95 uW.
 
 | supply | power | largest parts |
 |---|---|---|
 | VREFP, VREFN | 5.77 uW | array capacitors and top plate 4.46, array wiring between bottom nets 0.69, array wiring to VSS 0.58 |
-| VDDD | 2.08 uW | control registers 0.88, control logic 0.48, control clock gates 0.35, core drivers and switch gates 0.36 |
+| VDDD | 1.95 uW | control registers 0.88, control logic 0.48, control clock gates 0.35, core drivers and switch gates 0.36 (breakdown run, at 2.08 uW in all) |
 | VDDA | 0.51 uW | comparator and its clock buffer |
-| total | 8.36 uW | |
+| total | 8.23 uW | |
 
-The mode and result registers of the control are clocked only where a frame ends, which took
-VDDD from 2.43 to 2.08 uW. With the schematic leaves VDDA took 0.33 uW, and the drawn
-comparator's wiring adds the rest. The goal of 6 uW at tt, beyond the specification, is not met
-(Energy, Budget).
+Before the energy work the total was 8.73 uW, with VDDD at 2.43 uW. With the schematic leaves
+VDDA took 0.33 uW, and the drawn comparator's wiring adds the rest. The goal of 6 uW at tt,
+beyond the specification, is not met (Energy, Budget).
 
-The Walden figure of merit, P / (2^ENOB fs), is 86 fJ a conversion step at tt, from the model's
-ENOB of 9.86 bit on the specification's sine (`model`, tt) and the 8.36 uW of `power`.
+The Walden figure of merit, P / (2^ENOB fs), is 85 fJ a conversion step at tt, from the model's
+ENOB of 9.86 bit on the specification's sine (`model`, tt) and the 8.23 uW of `power`.
 
-A windowed conversion takes 0.575 of a full conversion's comparator energy at code 411, each
+A windowed conversion takes 0.569 of a full conversion's comparator energy at code 411, each
 frame's energy counted from its cycle 1 to the next frame's. Gating alone would give 0.6,
 because a windowed conversion evaluates the comparator 6 times against 10. On the schematic
 comparator each evaluation cost about 0.36 pJ and each change of the SR latch's state about
 0.056 pJ more (a fit over the frames of an earlier `conv` run at tt, bounded at the frame
 starts). At code 411 the full frame changes the latch five times and the windowed frame once,
-hence below 0.6. Over the `conv` sine the ratio is 0.593 at tt. A narrow conversion evaluates 4
-times and takes 0.407 of a full one (`quiet` at tt).
+hence below 0.6. Over the `conv` sine the ratio is 0.594 at tt. A narrow conversion evaluates 4
+times and takes 0.406 of a full one (`quiet` at tt).
 
 ## Control timing
 
@@ -221,8 +221,8 @@ and NARROW like WIN.
 | figure | value | path |
 |---|---|---|
 | routing violations | 0 | |
-| worst setup slack | 47.92 ns (slow) | falling-edge track register to TRK |
-| worst hold slack | 0.285 ns (fast) | CMP_OUT register holding its value through its load multiplexer |
+| worst setup slack | 47.84 ns (slow) | falling-edge track register to TRK |
+| worst hold slack | 0.262 ns (fast) | CMP_OUT register holding its value through its load multiplexer |
 | unconstrained endpoints | 0 | |
 | cells after synthesis | 298 | |
 | cells after the flow | 378 | |
@@ -311,7 +311,7 @@ the transistors at each of its 84 trials. V(TOPN) - V(TOPP) of the transistors, 
 of each rising edge of the comparator clock, is set against the model's top-plate difference at
 that trial. The rms of the model's comparator input (offset left out) less the transistors'
 value, over the .noise estimate, reads 1.05 to 1.23. The model's settling residue less the
-transistors', fitted over the trials that follow a DAC step, reads at most 0.012 LSB on a 256 LSB
+transistors', fitted over the trials that follow a DAC step, reads at most 0.011 LSB on a 256 LSB
 step. Both checks were shown to fail on the schematic leaves, with the trial ratio at 2.23 to
 2.24 when the model's comparator noise was doubled and the settling figure at 0.23 to 0.26 LSB
 with ten times the residue; these two runs were not repeated on the drawn leaves.

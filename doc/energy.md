@@ -21,9 +21,9 @@ capacitors to the top plate with the top plate's own load.
 
 Both runs below are on the extracted leaves. The first is on the design of 7788b58 (every
 register of the control clocked in every cycle, the estimated routes between the blocks), the
-second on this revision (the frame clock gate, the drawn routes).
+second on bebcb31 (the frame clock gate, the drawn routes).
 
-| supply and group | first run, uW | this revision, uW |
+| supply and group | first run, uW | second run, uW |
 |---|---|---|
 | VREFP, array capacitors and top plate | 4.463 | 4.463 |
 | VREFP, array wiring to VSS | 0.584 | 0.584 |
@@ -60,26 +60,46 @@ the core's own drivers and switch gates 0.36 uW.
 ## Cuts
 
 The mode and result registers of the control (18 of its 47) change only where a frame ends. They
-are now clocked by a clock gate of their own, enabled by the frame's last cycle, which took the
+are clocked by a clock gate of their own, enabled by the frame's last cycle, which took the
 registers from 1.19 to 0.88 uW and the clock gates from 0.42 to 0.35 uW. The drawn routes between
 the blocks are lighter than the estimates (2 to 13 fF a bottom net against 10 fF), which took
-0.023 uW off the reference. Power at tt fell from 8.73 to 8.36 uW.
+0.023 uW off the reference. These two changes are the difference between the two runs above,
+8.73 against 8.36 uW.
+
+Three smaller cuts to VDDD followed, which the `power` bench of CI at 6149b3f measured together:
+
+- the distance and CMP_OUT registers, which hold through the windowed frames' sleeping cycles,
+  take the SAR register's gated clock, at no cost in cells;
+- the NAND and NOR gates inside each of the 42 reference switches, which drive one switch gate
+  each, went to the minimum width of 0.42 um, which cut the load on the code, HOLD and HOLDB
+  lines by 33 %, 26 % and 30 % (Layout, dac_switch);
+- the pfet of each of the 84 sampling switches went from 2 to 1 um wide, halving the gate area
+  that ENB drives, with the worst on-resistance at ss_cold going from 16.8 to 28.1 kOhm
+  (limit 65 kOhm).
+
+The reference switches themselves were tried at the minimum width too. Their own bench still
+settled in time, but the converter's trials at ss_cold then missed `model_dc`'s noise row (Design
+failures, dac_switch at minimum width), so they keep 1 and 0.5 um.
+
+With all of them, `power` read 8.23 uW at tt: VREFP 5.77, VDDD 1.95 and VDDA 0.51 uW. The three
+small cuts took VDDD from 2.08 to 1.95 uW. They were not run through the breakdown, so their
+shares by group are not known one by one.
 
 Further gating of the control does not pay. A clock gate costs about 0.03 pJ of its own in every
-cycle (the kit's tt Liberty), close to one register's clock, and the registers still clocked in every cycle (the
-cycle counter, the SAR and window registers, the track and hold registers and the decision
-history) change in most cycles or are too few to share a gate.
+cycle (the kit's tt Liberty), close to one register's clock, and the registers still clocked in
+every cycle (the cycle counter, the SAR and window registers and the track and hold registers)
+change in most cycles or are too few to share a gate.
 
 ## Budget
 
-The goal beyond the specification is 6 uW at tt. Its budget by supply, against this revision:
+The goal beyond the specification is 6 uW at tt. Its budget by supply, against CI at 6149b3f:
 
 | supply | now, uW | budget, uW | what the budget needs |
 |---|---|---|---|
 | VREFP | 5.77 | 3.4 | charge recycling between the P and N bottom plates of a toggling bit, about half of the array's share, and the array's bottom wiring redrawn with wider spacing between bits |
-| VDDD | 2.08 | 2.1 | met |
+| VDDD | 1.95 | 2.1 | met |
 | VDDA | 0.51 | 0.5 | the comparator's 127 fF of drawn wiring shortened |
-| total | 8.36 | 6.0 | |
+| total | 8.23 | 6.0 | |
 
 Charge recycling is a change of switching scheme and needs its own review before it is built.
 The comparator cannot shrink much further toward its noise budget, because its offset sigma

@@ -769,6 +769,6 @@ GDS in about 1 s.
 |---|---|
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
 | LVS, Magic extraction and netgen | 1909 devices and 22 ports match |
-| extraction | Magic, capacitance only, 8,655 fF of wiring over the whole core |
+| extraction | Magic, capacitance only, 8,653 fF of wiring over the whole core |
 | top_plate_balance at tt, ss_cold, ff_hot | 0.00038, 0.00047, 0.00092 unit (at most 0.1) |
 | planted fault `core_shield_strap_lost` | caught by top_plate_balance, 0.213 to 0.294 unit |
