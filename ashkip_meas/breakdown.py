@@ -8,7 +8,6 @@ capacitance times the net's rise while on VREFP, and its wiring between two bott
 times that capacitance times the change of their difference.
 """
 import argparse
-import os
 import re
 import sys
 from pathlib import Path

@@ -268,7 +268,9 @@ def main(argv=None):
         started = start_transistors(folder)
         try:
             parameters, blocks = model.block_parameters(folder)
-        except model.BenchError:
+        except BaseException:
+            # no result can come of the transistor run now, so it is stopped rather than awaited
+            started[2].kill()
             started[2].wait()
             raise
         data = finish_transistors(started)

@@ -12,7 +12,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BITS = ["8", "7", "6", "5", "4", "3", "2", "1", "0", "l"]
+sys.path.insert(0, str(ROOT))
+from ashkip_meas.breakdown import BITS, METERS, NODES  # noqa: E402
 
 # core instances by name: the VDDD group that feeds them
 CORE_GROUPS = [
@@ -105,17 +106,13 @@ def split_control(text):
 
 
 def meter_names():
-    core = [f"vam_vddd_{group}" for group in sorted({group for _, group in CORE_GROUPS})]
-    core += [f"vam_{kind}_{half}{bit}" for half in "pn" for bit in BITS for kind in ("refp", "sw", "tg", "arr", "wl")]
-    control = [f"vam_vdd_{group}" for group in ("reg", "clock", "out", "logic")]
-    return [f"xdut.xcore.{name}" for name in core] + [f"xdut.xctrl.{name}" for name in control]
+    """The meters of split_core and split_control, as the deck names them, in breakdown's order."""
+    return [f"xdut.{'xctrl' if name.startswith('vdd_') else 'xcore'}.vam_{name}" for name in METERS]
 
 
 def node_names():
     """Code driver outputs, the DAC enable and the bottom nets, which tell when a bit sits on VREFP."""
-    nodes = [f"d{half}{bit}" for half in "pn" for bit in BITS if f"{half}{bit}" != "nl"] + ["hold_buffered"]
-    nodes += [f"b{half}{bit}" for half in "pn" for bit in BITS]
-    return [f"xdut.xcore.{node}" for node in nodes]
+    return [f"xdut.xcore.{node}" for node in NODES]
 
 
 def split_deck(text, out):
