@@ -205,8 +205,8 @@ The datasheet (doc/datasheet.md) gives every figure with its conditions.
 
 Every row of the specification and every project row is met. signoff/pending holds one item,
 the project's energy goal of 6 uW (above), so `signoff run signoff/ashkip.toml` ends in SIGNOFF
-OPEN and every other configuration in SIGNOFF PASS. CI took 1,916 s (31 minutes 56 seconds) on a
-clean clone, over the aim of 30 minutes (see Run time).
+OPEN and every other configuration in SIGNOFF PASS. CI took 1,891 s (31 minutes 31 seconds) on a
+clean clone at 181e56c, over the aim of 30 minutes (see Run time).
 
 ## Further records
 
@@ -300,7 +300,8 @@ pytest 268 s beside them, and the drawn core's own configuration 31 s and 26 s. 
 longer than in the run below: `power` took 1,366 s from 398 s, `dacforce` 809 to 862 s and
 `quiet` 374 to 383 s. The reasons were not traced. The drawn routes, the resized switches and the
 core's configuration changed at once, and the machine is bound by CPU, so every extra run slows
-the rest.
+the rest. A second clean-clone run at 181e56c, after a change to the breakdown script and to
+model_dc's error path only, took 1,891 s with the same verdicts and figures (power 8.2267 uW).
 
 The run below is the last one under 30 minutes. `.ci/run` took 1,751 s (29 minutes 11 seconds) of
 wall time on a clean clone at 7788b58 with an empty HOME on 8 cores, with nothing else running on
