@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
 rows and the plan. Each finding below was worked as a concrete case, and the plan was changed to
 fix it. The last column names the test or run that covers the finding.
 
-R1 to R15 come from the review of the first plan and of the first build. R16 to R20 and R26 come
-from a review of the landed design, and R21 to R25 from the review of the next change (quiet
+R1 to R15 come from the review of the first plan and of the first build. R16 to R20, R26 and R27
+come from a review of the landed design, and R21 to R25 from the review of the next change (quiet
 mode, drawn leaves, drawn core) before it was built.
 
 .. list-table::
@@ -287,3 +287,9 @@ mode, drawn leaves, drawn core) before it was built.
        recorded but not timed, because OpenSTA forms no data path to a clock's own port.
      - flow_unconstrained in ``signoff run``, 0 endpoints, and the path behind each slack in
        the README.
+   * - R27
+     - The stated power and VDDD come from kit cell netlists without junction areas or wiring
+       capacitance, so silicon draws more.
+     - misleads
+     - The figures are stated with these conditions and code 411.
+     - ``power`` in ``signoff run``.

@@ -50,7 +50,7 @@ The specification's rows:
 | dac_force | worst flip error at the major carries from the DAC thresholds, common offset removed | at most 1 LSB | 0.049 LSB | 0.054 LSB | 0.044 LSB | transistors | `dacforce` |
 | dnl_carries | worst DNL at the four major carries, 20 fixed-seed mismatch samples | at most 0.8 LSB | 0.096 LSB | | | transistors | `dnl` |
 | comp_noise | comparator input-referred noise, .noise estimate, loaded by the extracted array | at most 0.8 mV rms | 0.230 mV | 0.180 mV | 0.311 mV | transistors | `comp_noise` |
-| power | total power at 104 kS/s, reference charge included | at most 20 uW | 8.23 uW | | | transistors | `power` |
+| power | total power at 104 kS/s, reference charge included, code 411, kit cells without junction areas or wiring capacitance (Ashkip datasheet, Electrical characteristics) | at most 20 uW | 8.23 uW | | | transistors | `power` |
 | comp_energy | comparator energy of a windowed conversion over a full one, code 411 | at most 0.70 | 0.569 | | | transistors | `power` |
 | model_match | worst code difference between the model and the transistors on the `dc` inputs | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | both | `model_dc` |
 | logic_bench, logic_compared | failed comparisons of the logic bench, and conversions compared | 0, at least 1000 | 0, 6094 | | | RTL and model | `logic` |
@@ -132,18 +132,22 @@ datasheet states the condition: a step of more than about 730 LSB between consec
 with the window on.
 
 Of the 8.23 uW, the references take 5.77 uW, the control and the core's drivers and switch gates
-on VDDD 1.95 uW and the comparator on VDDA 0.51 uW. Before the energy work the total was 8.73 uW
-(5.80, 2.43 and 0.51 uW). The control's mode and result registers now take a clock gate of their
-own that passes only the edge where a frame ends, the distance and CMP_OUT registers take the SAR
-register's gated clock, the switch gates of the reference switches are at the minimum width and
-the sampling switches' pfets half as wide, and the routes between the blocks are the drawn ones
-(Energy). A one-off breakdown run put 1.27 uW of the reference into the array's own bottom
-wiring, 0.58 uW to VSS and 0.69 uW between bottom nets.
+on VDDD 1.95 uW and the comparator on VDDA 0.51 uW. These are `power`'s figures at code 411. Its
+kit cells (the control and the core's code, track and hold drivers) are the kit's cell netlists,
+without junction areas or wiring capacitance, and the control's routing is not in the deck, so
+VDDD on silicon is higher. The reference share depends on the input code.
+
+Before the energy work the total was 8.73 uW (5.80, 2.43 and 0.51 uW). The control's mode and
+result registers now take a clock gate of their own that passes only the edge where a frame ends,
+the distance and CMP_OUT registers take the SAR register's gated clock, the switch gates of the
+reference switches are at the minimum width and the sampling switches' pfets half as wide, and the
+routes between the blocks are the drawn ones (Energy). A one-off breakdown run put 1.27 uW of the
+reference into the array's own bottom wiring, 0.58 uW to VSS and 0.69 uW between bottom nets.
 
 | supply | now at tt | budget toward 6 uW | what the budget needs |
 |---|---|---|---|
 | VREFP, VREFN | 5.77 uW | 3.4 uW | charge recycling between the P and N bottom plates, and the array's bottom wiring redrawn |
-| VDDD | 1.95 uW | 2.1 uW | met |
+| VDDD | 1.95 uW | 2.1 uW | met in `power`, without the kit cells' junctions and wiring |
 | VDDA | 0.51 uW | 0.5 uW | the comparator's drawn wiring (127 fF) shortened |
 | total | 8.23 uW | 6.0 uW | |
 

@@ -159,7 +159,7 @@ parameters the same run took from the blocks at that corner.
 | DAC-force flip error | carries 128, 256, 512, 768, common offset removed | 0.044 LSB (ff_hot) | 0.049 LSB | 0.054 LSB (ss_cold) | at most 1 LSB | transistors | `dacforce` |
 | comparator input-referred noise | .noise estimate at the evaluation operating point, inputs loaded by the extracted arrays | 0.180 mV (ss_cold) | 0.230 mV | 0.311 mV (ff_hot) | at most 0.8 mV rms | transistors | `comp_noise` |
 | comparator decision time | 0.1 LSB overdrive | 11.2 ns (ff_hot) | 13.9 ns | 21.0 ns (ss_cold) | | transistors | `comp_tran` in `model` |
-| total power | 104 kS/s, reference charge included | | 8.23 uW | | at most 20 uW | transistors | `power` |
+| total power | 104 kS/s, reference charge included, code 411, the control's and drivers' kit cells without junction areas or wiring capacitance, so VDDD on silicon is higher. The reference share depends on the input code. | | 8.23 uW | | at most 20 uW | transistors | `power` |
 | comparator energy ratio | windowed over full conversion, code 411 | | 0.569 | | at most 0.70 | transistors | `power` |
 | comparator energy ratio | windowed over full conversion, mean over the `conv` sine | | 0.594 | | at most 0.70 (project) | transistors | `conv` |
 | comparator energy ratio | narrow over full conversion | | 0.406 | | at most 0.45 (project) | transistors | `quiet` |
@@ -174,11 +174,15 @@ corner, and by 0.20 LSB for one windowed input at ss_cold.
 
 ## Power
 
-Power is measured at tt over the full and the windowed frame that follow reset, at code 411, in
-the transistor view of the control (`power`, CI). The largest parts come from the one-off
-breakdown run of the same bench with each supply split by group (`make breakdown`, Energy,
-Breakdown), made before the last cuts to VDDD (the switch gates, the sampling pfets and two more
-registers on a gated clock), which took VDDD from 2.08 to 1.95 uW.
+Power is measured at tt over the full and the windowed frame that follow reset, at code 411, in the
+transistor view of the control (`power`, CI). The reference share depends on the input code. The
+control's cells and the core's code, track and hold drivers are the kit's cell netlists, which
+carry no junction areas and no wiring capacitance, and the control's routing is not in the deck.
+The VDDD figures in this section, and the totals and the figure of merit that include them, are
+therefore lower than the draw on silicon. The largest parts come from the one-off breakdown run of
+the same bench with each supply split by group (`make breakdown`, Energy, Breakdown), made before
+the last cuts to VDDD (the switch gates, the sampling pfets and two more registers on a gated
+clock), which took VDDD from 2.08 to 1.95 uW.
 
 | supply | power | largest parts |
 |---|---|---|
@@ -192,7 +196,8 @@ VDDA took 0.33 uW, and the drawn comparator's wiring adds the rest. The goal of 
 beyond the specification, is not met (Energy, Budget).
 
 The Walden figure of merit, P / (2^ENOB fs), is 85 fJ a conversion step at tt, from the model's
-ENOB of 9.86 bit on the specification's sine (`model`, tt) and the 8.23 uW of `power`.
+ENOB of 9.86 bit on the specification's sine (`model`, tt) and the 8.23 uW of `power`, under
+the conditions above.
 
 A windowed conversion takes 0.569 of a full conversion's comparator energy at code 411, each
 frame's energy counted from its cycle 1 to the next frame's. Gating alone would give 0.6,

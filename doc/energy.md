@@ -5,6 +5,10 @@ charges the bottom plates of the two arrays, VDDD feeds the control and the core
 switch gates, and VDDA feeds the comparator and its clock buffer. The power row of the
 specification is measured by the `power` bench at tt over the full and the windowed frame that
 follow reset, at code 411, with the control as kit transistors (Control views in the README).
+The reference share depends on the input code. The control's cells and the core's code, track and
+hold drivers are the kit's cell netlists, which carry no junction areas and no wiring capacitance,
+and the control's routing is not in the deck. Every VDDD figure in this record, and every total
+that includes one, is therefore lower than the draw on silicon.
 
 ## Breakdown
 
@@ -97,7 +101,7 @@ The goal beyond the specification is 6 uW at tt. Its budget by supply, against C
 | supply | now, uW | budget, uW | what the budget needs |
 |---|---|---|---|
 | VREFP | 5.77 | 3.4 | charge recycling between the P and N bottom plates of a toggling bit, about half of the array's share, and the array's bottom wiring redrawn with wider spacing between bits |
-| VDDD | 1.95 | 2.1 | met |
+| VDDD | 1.95 | 2.1 | met in `power`, without the kit cells' junctions and wiring |
 | VDDA | 0.51 | 0.5 | the comparator's 127 fF of drawn wiring shortened |
 | total | 8.23 | 6.0 | |
 
