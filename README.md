@@ -305,7 +305,9 @@ longer than in the run below: `power` took 1,366 s from 398 s, `dacforce` 809 to
 `quiet` 374 to 383 s. The reasons were not traced. The drawn routes, the resized switches and the
 core's configuration changed at once, and the machine is bound by CPU, so every extra run slows
 the rest. A second clean-clone run at 181e56c, after a change to the breakdown script and to
-model_dc's error path only, took 1,891 s with the same verdicts and figures (power 8.2267 uW).
+model_dc's error path only, took 1,891 s with the same verdicts and figures (power 8.2267 uW). A third
+clean-clone run at 045c5d2, after changes to the documents only, took 1,667 s (27 minutes 47
+seconds), its spec check 1,569 s and pytest 220 s, with the same verdicts and figures.
 
 The run below is the last one under 30 minutes. `.ci/run` took 1,751 s (29 minutes 11 seconds) of
 wall time on a clean clone at 7788b58 with an empty HOME on 8 cores, with nothing else running on
