@@ -132,10 +132,8 @@ datasheet states the condition: a step of more than about 730 LSB between consec
 with the window on.
 
 Of the 8.23 uW, the references take 5.77 uW, the control and the core's drivers and switch gates
-on VDDD 1.95 uW and the comparator on VDDA 0.51 uW. These are `power`'s figures at code 411. Its
-kit cells (the control and the core's code, track and hold drivers) are the kit's cell netlists,
-without junction areas or wiring capacitance, and the control's routing is not in the deck, so
-VDDD on silicon is higher. The reference share depends on the input code.
+on VDDD 1.95 uW and the comparator on VDDA 0.51 uW, under the conditions of the datasheet's total
+power row (Ashkip datasheet, Electrical characteristics).
 
 Before the energy work the total was 8.73 uW (5.80, 2.43 and 0.51 uW). The control's mode and
 result registers now take a clock gate of their own that passes only the edge where a frame ends,
@@ -303,9 +301,9 @@ minutes. Its spec check of `signoff/ashkip.toml` took 1,799 s and its planted fa
 pytest 268 s beside them, and the drawn core's own configuration 31 s and 26 s. Every bench ran
 longer than in the run below: `power` took 1,366 s from 398 s, `dacforce` 809 to 862 s and
 `quiet` 374 to 383 s. The reasons were not traced. The drawn routes, the resized switches and the
-core's configuration changed at once, and the machine is bound by CPU, so every extra run slows
-the rest. A second clean-clone run at 181e56c, after a change to the breakdown script and to
-model_dc's error path only, took 1,891 s with the same verdicts and figures (power 8.2267 uW). A third
+core's configuration changed at once, and the machine is bound by CPU, so every extra run slows the
+rest. A second clean-clone run at 181e56c, after a change to the breakdown script and to model_dc's
+error path only, took 1,891 s with the same verdicts and figures (power 8.2267 uW). A third
 clean-clone run at 045c5d2, after changes to the documents only, took 1,667 s (27 minutes 47
 seconds), its spec check 1,569 s and pytest 220 s, with the same verdicts and figures.
 
